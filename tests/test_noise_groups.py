@@ -1,0 +1,103 @@
+"""Known-answer and failure tests of the noise bench's grouping script."""
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "benches", "noise_groups.py")
+spec = importlib.util.spec_from_file_location("noise_groups", SCRIPT)
+noise_groups = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(noise_groups)
+
+MOS = "onoise.m.xdut.xcore.xm1p.msky130_fd_pr__nfet_g5v0d10v5"
+RS1 = "onoise_r.xdut.xcore.xrs1.x0.rbody"
+RS2 = "onoise_r.xdut.xcore.xrs2.x0.rhead"
+RF = "onoise_r.xdut.xcore.xrf7.x0.rbody"
+
+
+def table(entries):
+    return "".join(f"{name} = {value:.6e}\n" for name, value in entries)
+
+
+def consistent(gain, devices):
+    """A table whose totals agree with its devices, as ngspice writes it."""
+    total = math.sqrt(sum(value ** 2 for _, value in devices))
+    rows = list(devices) + [("onoise_spectrum", total), ("inoise_spectrum", total / gain)]
+    # sub-generators of a device are listed too and must not count twice
+    rows.append((MOS + ".1overf", devices[0][1] * 0.9))
+    rows.append((RS1 + "_thermal", devices[1][1]))
+    return rows
+
+
+class GroupNoise(unittest.TestCase):
+
+    def test_known_answer(self):
+        gain = 20.0
+        rows = consistent(gain, [(MOS, 200e-9), (RS1, 120e-9), (RS2, 160e-9), (RF, 40e-9)])
+        groups, total, invalid = noise_groups.group_noise(dict(rows))
+        self.assertEqual(invalid, 0)
+        self.assertAlmostEqual(math.sqrt(groups["input_followers"]), 10e-9, delta=1e-12)
+        self.assertAlmostEqual(math.sqrt(groups["rs"]), 10e-9, delta=1e-12)
+        self.assertAlmostEqual(math.sqrt(groups["rf"]), 2e-9, delta=1e-12)
+        self.assertEqual(groups["dac"], 0.0)
+        self.assertAlmostEqual(total, math.sqrt(200 ** 2 + 200 ** 2 + 40 ** 2) * 1e-9 / gain, delta=1e-12)
+
+    def test_unequal_groups_in_both_orders(self):
+        # the bigger group must come out bigger whichever device is listed first
+        for order in (1, -1):
+            devices = [(MOS, 300e-9), (RS1, 100e-9)][::order]
+            rows = dict(consistent(10.0, devices if devices[0][0] == MOS else devices[::-1]))
+            groups, _, _ = noise_groups.group_noise(rows)
+            self.assertGreater(groups["input_followers"], groups["rs"])
+            self.assertAlmostEqual(math.sqrt(groups["input_followers"]) / math.sqrt(groups["rs"]), 3.0, places=6)
+
+    def test_nan_device_is_counted_and_left_out(self):
+        rows = dict(consistent(20.0, [(MOS, 200e-9), (RS1, 200e-9)]))
+        rows["onoise.m.xdut.xcomp.xmi3.msky130_fd_pr__nfet_g5v0d10v5"] = float("nan")
+        groups, _, invalid = noise_groups.group_noise(rows)
+        self.assertEqual(invalid, 1)
+        self.assertEqual(groups["other"], 0.0)
+
+    def test_missing_total_fails(self):
+        rows = dict(consistent(20.0, [(MOS, 1e-7), (RS1, 1e-7)]))
+        del rows["inoise_spectrum"]
+        with self.assertRaises(ValueError):
+            noise_groups.group_noise(rows)
+
+    def test_no_devices_fails(self):
+        with self.assertRaises(ValueError):
+            noise_groups.group_noise({"onoise_spectrum": 1e-6, "inoise_spectrum": 5e-8})
+
+    def run_script(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            if text is not None:
+                with open(os.path.join(folder, "noise_devices.txt"), "w") as handle:
+                    handle.write(text)
+            env = dict(os.environ, SIGNOFF_DIR=folder)
+            return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+
+    def test_script_prints_groups(self):
+        result = self.run_script(table(consistent(20.0, [(MOS, 200e-9), (RS1, 120e-9), (RS2, 160e-9), (RF, 40e-9)])))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("group_rs_nv = 10.000", result.stdout)
+        self.assertIn("group_input_followers_nv = 10.000", result.stdout)
+
+    def test_script_fails_without_table(self):
+        self.assertNotEqual(self.run_script(None).returncode, 0)
+
+    def test_script_fails_on_garbled_table(self):
+        self.assertNotEqual(self.run_script("onoise_spectrum = banana\nnothing here\n").returncode, 0)
+
+    def test_script_fails_when_devices_fall_short(self):
+        rows = consistent(20.0, [(MOS, 200e-9), (RS1, 120e-9)])
+        rows = [(name, value * (2.0 if name == "onoise_spectrum" else 1.0)) for name, value in rows]
+        rows = [(name, value * (2.0 if name == "inoise_spectrum" else 1.0)) for name, value in rows]
+        self.assertNotEqual(self.run_script(table(rows)).returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
