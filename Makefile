@@ -8,7 +8,7 @@ CONFIG := signoff/lepbridge.toml
 CELLS := lep_sf lep_core lep_omir lep_bias lep_dac lep_comp lep_ls
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl typ cal test clean
+.PHONY: all netlists rtl typ cal unit test layout model sta clean
 
 all: netlists rtl
 
@@ -23,6 +23,32 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $<
 	@test -s $@ && grep -q '^\.subckt $* ' $@
+
+# whole amplifier at typical: power-up, calibration by the logic, 1 kHz
+typ: all
+	signoff sim $(CONFIG) typ --corner tt
+
+# power-up and calibration, ten fixed-seed mismatch runs at every corner
+CORNERS := tt ss_cold ss_hot ff_hot
+cal: all
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) cal --corner $$corner || exit 1; \
+	done
+
+# the project's own measurement code
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# everything CI runs: builds, own tests, then signoff on each configuration
+test: all unit logic
+	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# parts not built yet; each stands on signoff/pending
+layout model sta:
+	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:
 	rm -rf build

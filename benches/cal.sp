@@ -35,10 +35,10 @@ let vc = (v(outp)+v(outn))/2
 
 * start-up: last time the output common mode is 20 mV or more off its value at 60 us
 meas tran vc_final avg vc from=50u to=70u
-let outside = (abs(vc-vc_final) > 0.02)*time
+let outside = (abs(vc-vc_final) gt 0.02)*time
 meas tran t_settled max outside from=10u to=70u
-let startup_us = (t_settled-10u)*1e6
-if startup_us < 0
+let startup_us = (t_settled-10e-6)*1e6
+if startup_us lt 0
   let startup_us = 0
 end
 
@@ -48,7 +48,7 @@ let offset_raw_mv = abs(vo_raw)/20*1000
 
 * calibration time from reset release
 meas tran t_done when v(done)=v(half) rise=1
-let done_us = (t_done-70u)*1e6
+let done_us = (t_done-70e-6)*1e6
 
 * offset after calibration at both ends of the common-mode range
 meas tran vo_high avg vo from=265u to=285u
@@ -56,13 +56,13 @@ meas tran vo_low avg vo from=325u to=345u
 let offset_high_mv = abs(vo_high)/20*1000
 let offset_low_mv = abs(vo_low)/20*1000
 let offset_mv = offset_high_mv
-if offset_low_mv > offset_high_mv
+if offset_low_mv gt offset_high_mv
   let offset_mv = offset_low_mv
 end
 
 * gain of the 2 mV step
 meas tran vo_step avg vo from=370u to=390u
-let gain_db = db((vo_step-vo_low)/2m)
+let gain_db = db((vo_step-vo_low)/2e-3)
 
 * trim code as set by the logic
 let code = 0
@@ -70,7 +70,7 @@ let bit = 1
 meas tran threshold find v(half) at=380u
 foreach node trim0 trim1 trim2 trim3 trim4 trim5 trim6
   meas tran level find v(xdut.$node) at=380u
-  if level > threshold
+  if level gt threshold
     let code = code + bit
   end
   let bit = bit*2

@@ -48,7 +48,7 @@ foreach bit 6 5 4 3 2 1 0
   reset
   op
   let residual = v(outp)-v(outn)
-  if residual < 0
+  if residual lt 0
     alterparam b$bit = 0
   end
 end

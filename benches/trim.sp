@@ -96,7 +96,7 @@ let span_up_mv = (vo_zero-vo_mid)/gain*1000
 let span_down_mv = (vo_mid-vo_full)/gain*1000
 let step_mv = (vo_zero-vo_full)/gain/127*1000
 let span_mv = span_up_mv
-if span_down_mv < span_up_mv
+if span_down_mv lt span_up_mv
   let span_mv = span_down_mv
 end
 print span_up_mv span_down_mv step_mv span_mv

@@ -31,16 +31,16 @@ Vhalf half 0 {dvdd/2}
 tran 100n 1260u
 let vo = v(outp)-v(outn)
 meas tran t_done when v(done)=v(half) rise=1
-let done_us = (t_done-70u)*1e6
+let done_us = (t_done-70e-6)*1e6
 
 * 1 kHz component of the output over one period
-let phase = 2*pi*1k*(time-260u)
+let phase = 2*pi*1000*(time-260e-6)
 let in_phase = vo*sin(phase)
 let quadrature = vo*cos(phase)
 meas tran a_sin integ in_phase from=260u to=1260u
 meas tran a_cos integ quadrature from=260u to=1260u
-let amplitude = 2*sqrt(a_sin^2+a_cos^2)/1m
-let gain_db = db(amplitude/2m)
+let amplitude = 2*sqrt(a_sin^2+a_cos^2)/1e-3
+let gain_db = db(amplitude/2e-3)
 
 * 5 V supply current after calibration
 meas tran i_vdda avg i(Vdda) from=260u to=1260u

@@ -652,3 +652,4 @@ C {capa.sym} 1200 5500 0 0 {name=CMID m=1 value=10f}
 C {lab_pin.sym} 1200 5470 0 0 {name=l432 lab=rfmid}
 C {lab_pin.sym} 1200 5530 0 0 {name=l433 lab=vss}
 T {wire load estimate} 1260 5475 0 0 0.18 0.18 {}
+T {Typed out by xschem/gen/sch.py from xschem/gen/lep_core.dev. Edit the list and type it out again.} -600 -1200 0 0 0.3 0.3 {}

@@ -90,3 +90,4 @@ C {lab_pin.sym} 1300 270 0 0 {name=l47 lab=y}
 C {lab_pin.sym} 1300 330 0 0 {name=l48 lab=vss}
 C {lab_pin.sym} 1700 270 0 0 {name=l49 lab=y_b}
 C {lab_pin.sym} 1700 330 0 0 {name=l50 lab=vss}
+T {Typed out by xschem/gen/ls.py. Edit the script and type it out again.} -200 -320 0 0 0.3 0.3 {}

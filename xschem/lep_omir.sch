@@ -341,3 +341,4 @@ C {capa.sym} 400 2750 0 0 {name=CON m=1 value=20f}
 C {lab_pin.sym} 400 2720 0 0 {name=l220 lab=outn}
 C {lab_pin.sym} 400 2780 0 0 {name=l221 lab=vss}
 T {wire load estimate} 460 2725 0 0 0.18 0.18 {}
+T {Typed out by xschem/gen/sch.py from xschem/gen/lep_omir.dev. Edit the list and type it out again.} -600 -1200 0 0 0.3 0.3 {}

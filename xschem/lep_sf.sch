@@ -140,3 +140,4 @@ C {capa.sym} 0 1000 0 0 {name=CGN m=1 value=10f}
 C {lab_pin.sym} 0 970 0 0 {name=l81 lab=gn}
 C {lab_pin.sym} 0 1030 0 0 {name=l82 lab=vss}
 T {wire load estimate} 60 975 0 0 0.18 0.18 {}
+T {Typed out by xschem/gen/sch.py from xschem/gen/lep_sf.dev. Edit the list and type it out again.} -600 -1200 0 0 0.3 0.3 {}
