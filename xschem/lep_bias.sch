@@ -346,7 +346,7 @@ C {lab_pin.sym} 1520 2240 0 1 {name=l236 lab=vcm_bottom}
 C {lab_pin.sym} 1480 2270 0 0 {name=l237 lab=cal_hv}
 C {lab_pin.sym} 1520 2300 0 1 {name=l238 lab=vss}
 C {lab_pin.sym} 1520 2270 0 1 {name=l239 lab=vss}
-T {vocm at 9 of 25 units, vcas_hv at 16 of 25} 1940 -220 0 0 0.2 0.2 {}
+T {vocm at 10 of 25 units, vcas_hv at 16 of 25} 1940 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2000 0 0 0 {name=ROT1 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l240 lab=vdda}
 C {lab_pin.sym} 2000 30 0 1 {name=l241 lab=vot1}
@@ -406,48 +406,48 @@ C {lab_pin.sym} 2000 1070 0 1 {name=l280 lab=vom5}
 C {lab_pin.sym} 1980 1040 0 0 {name=l281 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2000 1120 0 0 {name=ROM6 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 1090 0 1 {name=l282 lab=vom5}
-C {lab_pin.sym} 2000 1150 0 1 {name=l283 lab=vom6}
+C {lab_pin.sym} 2000 1150 0 1 {name=l283 lab=vocm}
 C {lab_pin.sym} 1980 1120 0 0 {name=l284 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2000 1200 0 0 {name=ROM7 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 1170 0 1 {name=l285 lab=vom6}
-C {lab_pin.sym} 2000 1230 0 1 {name=l286 lab=vocm}
-C {lab_pin.sym} 1980 1200 0 0 {name=l287 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2000 1280 0 0 {name=ROB1 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 1250 0 1 {name=l288 lab=vocm}
-C {lab_pin.sym} 2000 1310 0 1 {name=l289 lab=vob1}
-C {lab_pin.sym} 1980 1280 0 0 {name=l290 lab=vss}
+C {lab_pin.sym} 2000 1250 0 1 {name=l285 lab=vocm}
+C {lab_pin.sym} 2000 1310 0 1 {name=l286 lab=vob1}
+C {lab_pin.sym} 1980 1280 0 0 {name=l287 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2000 1360 0 0 {name=ROB2 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 1330 0 1 {name=l291 lab=vob1}
-C {lab_pin.sym} 2000 1390 0 1 {name=l292 lab=vob2}
-C {lab_pin.sym} 1980 1360 0 0 {name=l293 lab=vss}
+C {lab_pin.sym} 2000 1330 0 1 {name=l288 lab=vob1}
+C {lab_pin.sym} 2000 1390 0 1 {name=l289 lab=vob2}
+C {lab_pin.sym} 1980 1360 0 0 {name=l290 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2000 1440 0 0 {name=ROB3 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 1410 0 1 {name=l294 lab=vob2}
-C {lab_pin.sym} 2000 1470 0 1 {name=l295 lab=vob3}
-C {lab_pin.sym} 1980 1440 0 0 {name=l296 lab=vss}
+C {lab_pin.sym} 2000 1410 0 1 {name=l291 lab=vob2}
+C {lab_pin.sym} 2000 1470 0 1 {name=l292 lab=vob3}
+C {lab_pin.sym} 1980 1440 0 0 {name=l293 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2000 1520 0 0 {name=ROB4 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 1490 0 1 {name=l297 lab=vob3}
-C {lab_pin.sym} 2000 1550 0 1 {name=l298 lab=vob4}
-C {lab_pin.sym} 1980 1520 0 0 {name=l299 lab=vss}
+C {lab_pin.sym} 2000 1490 0 1 {name=l294 lab=vob3}
+C {lab_pin.sym} 2000 1550 0 1 {name=l295 lab=vob4}
+C {lab_pin.sym} 1980 1520 0 0 {name=l296 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2000 1600 0 0 {name=ROB5 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 1570 0 1 {name=l300 lab=vob4}
-C {lab_pin.sym} 2000 1630 0 1 {name=l301 lab=vob5}
-C {lab_pin.sym} 1980 1600 0 0 {name=l302 lab=vss}
+C {lab_pin.sym} 2000 1570 0 1 {name=l297 lab=vob4}
+C {lab_pin.sym} 2000 1630 0 1 {name=l298 lab=vob5}
+C {lab_pin.sym} 1980 1600 0 0 {name=l299 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2000 1680 0 0 {name=ROB6 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 1650 0 1 {name=l303 lab=vob5}
-C {lab_pin.sym} 2000 1710 0 1 {name=l304 lab=vob6}
-C {lab_pin.sym} 1980 1680 0 0 {name=l305 lab=vss}
+C {lab_pin.sym} 2000 1650 0 1 {name=l300 lab=vob5}
+C {lab_pin.sym} 2000 1710 0 1 {name=l301 lab=vob6}
+C {lab_pin.sym} 1980 1680 0 0 {name=l302 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2000 1760 0 0 {name=ROB7 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 1730 0 1 {name=l306 lab=vob6}
-C {lab_pin.sym} 2000 1790 0 1 {name=l307 lab=vob7}
-C {lab_pin.sym} 1980 1760 0 0 {name=l308 lab=vss}
+C {lab_pin.sym} 2000 1730 0 1 {name=l303 lab=vob6}
+C {lab_pin.sym} 2000 1790 0 1 {name=l304 lab=vob7}
+C {lab_pin.sym} 1980 1760 0 0 {name=l305 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2000 1840 0 0 {name=ROB8 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 1810 0 1 {name=l309 lab=vob7}
-C {lab_pin.sym} 2000 1870 0 1 {name=l310 lab=vob8}
-C {lab_pin.sym} 1980 1840 0 0 {name=l311 lab=vss}
+C {lab_pin.sym} 2000 1810 0 1 {name=l306 lab=vob7}
+C {lab_pin.sym} 2000 1870 0 1 {name=l307 lab=vob8}
+C {lab_pin.sym} 1980 1840 0 0 {name=l308 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2000 1920 0 0 {name=ROB9 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 1890 0 1 {name=l312 lab=vob8}
-C {lab_pin.sym} 2000 1950 0 1 {name=l313 lab=vss}
-C {lab_pin.sym} 1980 1920 0 0 {name=l314 lab=vss}
+C {lab_pin.sym} 2000 1890 0 1 {name=l309 lab=vob8}
+C {lab_pin.sym} 2000 1950 0 1 {name=l310 lab=vob9}
+C {lab_pin.sym} 1980 1920 0 0 {name=l311 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2000 2000 0 0 {name=ROB10 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 1970 0 1 {name=l312 lab=vob9}
+C {lab_pin.sym} 2000 2030 0 1 {name=l313 lab=vss}
+C {lab_pin.sym} 1980 2000 0 0 {name=l314 lab=vss}
 C {capa.sym} -300 1300 0 0 {name=C1 m=1 value=20f}
 C {lab_pin.sym} -300 1270 0 1 {name=l315 lab=ngate}
 C {lab_pin.sym} -300 1330 0 1 {name=l316 lab=vss}

@@ -71,12 +71,12 @@ C {lab_pin.sym} 1580 250 0 0 {name=l36 lab=ib_sf}
 C {lab_pin.sym} 1620 220 0 0 {name=l37 lab=srcp2}
 C {lab_pin.sym} 1620 250 0 0 {name=l38 lab=vdda}
 T {cascode, 0.1 V overdrive} 1660 225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 250 0 0 {name=MFP W=800 L=2 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 250 0 0 {name=MFP W=1600 L=1 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 280 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1980 250 0 0 {name=l40 lab=gp}
 C {lab_pin.sym} 2020 220 0 0 {name=l41 lab=sfp}
 C {lab_pin.sym} 2020 250 0 0 {name=l42 lab=sfp}
-T {follower, well on its source, 1600 um2 for flicker} 2060 225 0 0 0.18 0.18 {}
+T {follower, well on its source, short for headroom at 4.5 V} 2060 225 0 0 0.18 0.18 {}
 C {capa.sym} 0 500 0 0 {name=CWP m=1 value=15f}
 C {lab_pin.sym} 0 470 0 0 {name=l43 lab=sfp}
 C {lab_pin.sym} 0 530 0 0 {name=l44 lab=vss}
@@ -126,12 +126,12 @@ C {lab_pin.sym} 1180 750 0 0 {name=l72 lab=ib_sf}
 C {lab_pin.sym} 1220 720 0 0 {name=l73 lab=srcn2}
 C {lab_pin.sym} 1220 750 0 0 {name=l74 lab=vdda}
 T {cascode, 0.1 V overdrive} 1260 725 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 750 0 0 {name=MFN W=800 L=2 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 750 0 0 {name=MFN W=1600 L=1 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 780 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 1580 750 0 0 {name=l76 lab=gn}
 C {lab_pin.sym} 1620 720 0 0 {name=l77 lab=sfn}
 C {lab_pin.sym} 1620 750 0 0 {name=l78 lab=sfn}
-T {follower, well on its source, 1600 um2 for flicker} 1660 725 0 0 0.18 0.18 {}
+T {follower, well on its source, short for headroom at 4.5 V} 1660 725 0 0 0.18 0.18 {}
 C {capa.sym} 2000 750 0 0 {name=CWN m=1 value=15f}
 C {lab_pin.sym} 2000 720 0 0 {name=l79 lab=sfn}
 C {lab_pin.sym} 2000 780 0 0 {name=l80 lab=vss}

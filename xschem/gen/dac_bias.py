@@ -198,11 +198,11 @@ def bias():
 
     # vocm and the upper cascode bias
     x = 2000
-    sh.text(x - 60, -220, "vocm at 9 of 25 units, vcas_hv at 16 of 25")
+    sh.text(x - 60, -220, "vocm at 10 of 25 units, vcas_hv at 16 of 25")
     sh.chain(x, 0, "ROT", "res_high_po_0p69", 40, "vdda", "vcas_hv", "vot", 9,
              note="20k units, about 0.5 MOhm, always on")
-    sh.chain(x, 720, "ROM", "res_high_po_0p69", 40, "vcas_hv", "vocm", "vom", 7)
-    sh.chain(x, 1280, "ROB", "res_high_po_0p69", 40, "vocm", "vss", "vob", 9)
+    sh.chain(x, 720, "ROM", "res_high_po_0p69", 40, "vcas_hv", "vocm", "vom", 6)
+    sh.chain(x, 1280, "ROB", "res_high_po_0p69", 40, "vocm", "vss", "vob", 10)
 
     # wire loads
     for i, (net, value) in enumerate([("ngate", "20f"), ("pgate", "20f"), ("pcas", "10f"),
