@@ -18,7 +18,7 @@ class Schematics(unittest.TestCase):
 
     def test_device_lists(self):
         with tempfile.TemporaryDirectory() as folder:
-            for cell in ("lep_sf", "lep_core", "lep_omir"):
+            for cell in ("lep_sf", "lep_core", "lep_omir", "lep_comp"):
                 out = os.path.join(folder, cell + ".sch")
                 subprocess.run([sys.executable, os.path.join(GEN, "sch.py"),
                                 os.path.join(GEN, cell + ".dev"), out], check=True)
