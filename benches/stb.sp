@@ -1,4 +1,4 @@
-* LEPBRIDGE stb: differential and common-mode loop gain into 20 pF
+* LEPBRIDGE stb, differential and common-mode loop gain into 20 pF (run by benches/stb.py)
 * The loops are broken at the feedback follower gates, which draw no current,
 * so an inductor carries the operating point and a capacitor the injection.
 .include $ROOT/spice/lep_afe.spice

@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""Loop gain of the differential, common-mode and follower loops (bench stb).
+
+The differential and common-mode loops are broken at the feedback follower gates
+by benches/stb.sp. The four follower loops live inside lep_core, so this script
+adds their break to a copy of the lep_core netlist that signoff hands over: the
+drain of each shunt cascode moves to a node of its own, an inductor carries its
+dc current on to the follower source, and a 1 F capacitor into a 0 V source
+returns its ac current. A test current at the follower source then gives the
+return ratio. Both decks run on the same header and netlists, one thread each.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# loop tag: shunt cascode instance, follower source node
+LOOPS = {
+    "p": ("XM2CP", "xp"),
+    "n": ("XM2CN", "xn"),
+    "fp": ("XM2CFP", "xfp"),
+    "fn": ("XM2CFN", "xfn"),
+}
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+FIGURE = re.compile(r"^\s*(?P<name>[a-z0-9_]+)\s*=\s*(?P<value>\S+)\s*$")
+
+
+def add_breaks(netlist, loops=LOOPS, cell="lep_core"):
+    """Return netlist with every loop of `loops` broken inside subcircuit `cell`."""
+    lines = netlist.splitlines()
+    start = next((i for i, line in enumerate(lines)
+                  if re.match(rf"\.subckt\s+{cell}\s", line, re.I)), None)
+    if start is None:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    end = next((i for i in range(start, len(lines)) if re.match(r"\.ends", lines[i], re.I)), None)
+    if end is None:
+        raise ValueError(f"subcircuit {cell} has no .ends")
+    ground = lines[start].split()[-1]
+    found = {}
+    for i in range(start + 1, end):
+        fields = lines[i].split()
+        if not fields:
+            continue
+        for tag, (instance, source) in loops.items():
+            if fields[0].lower() == instance.lower():
+                if len(fields) < 5 or fields[1].lower() != source.lower():
+                    raise ValueError(f"{instance} does not have its drain on {source}")
+                fields[1] = f"brk_{tag}"
+                lines[i] = " ".join(fields)
+                found[tag] = source
+    missing = sorted(set(loops) - set(found))
+    if missing:
+        raise ValueError("no shunt cascode for loops " + ", ".join(missing))
+    added = []
+    for tag, source in found.items():
+        added += [f"Lbrk_{tag} brk_{tag} {source} 1e6",
+                  f"Cbrk_{tag} brk_{tag} ret_{tag} 1",
+                  f"Vret_{tag} ret_{tag} {ground} dc 0",
+                  f"Itest_{tag} {ground} {source} dc 0 ac {{ac_{tag}}}"]
+    return "\n".join(lines[:end] + added + lines[end:]) + "\n"
+
+
+def deck(title, header, cells, body):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    hd = f"{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    body = body.replace("$ROOT", ROOT)
+    body = body.split("\n", 1)[1]
+    return f"{title}\n.include {header}\n.include {cells}\n.include {hd}\n{body}"
+
+
+def run(folder, name, text):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    log = os.path.join(folder, name + ".log")
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    if result.returncode != 0 or re.search(r"^\s*Error", text, re.M | re.I):
+        raise RuntimeError(f"ngspice failed on {name}, see {log}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match["name"]] = float(match["value"].split(",")[0])
+            except ValueError:
+                pass
+    return figures
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"stb: {missing} is not set", file=sys.stderr)
+        return 1
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    with open(netlist) as handle:
+        original = handle.read()
+    broken = os.path.join(folder, "cells_local.spice")
+    try:
+        with open(broken, "w") as handle:
+            handle.write(add_breaks(original))
+        with open(os.path.join(ROOT, "benches", "stb.sp")) as handle:
+            loops = run(folder, "loops", deck("* stb loops", header, netlist, handle.read()))
+        with open(os.path.join(ROOT, "benches", "stb_local.sp")) as handle:
+            local = run(folder, "local", deck("* stb local loops", header, broken, handle.read()))
+    except (OSError, ValueError, RuntimeError) as error:
+        print(f"stb: {error}", file=sys.stderr)
+        return 1
+
+    wanted = ["pm_dm_deg", "fc_dm_khz", "t0_dm_db", "pm_cm_deg", "fc_cm_khz", "t0_cm_db"]
+    names = [f"{kind}_fvf_{tag}_{unit}" for tag in LOOPS
+             for kind, unit in (("pm", "deg"), ("fc", "mhz"), ("t0", "db"), ("phase0", "deg"))]
+    figures = {**loops, **local}
+    missing = [name for name in wanted + names if name not in figures or math.isnan(figures[name])]
+    if missing:
+        print("stb: no figure for " + ", ".join(missing), file=sys.stderr)
+        return 1
+
+    # a loop whose return starts near 180 degrees was read with the wrong sign
+    for tag in LOOPS:
+        if abs(figures[f"phase0_fvf_{tag}_deg"]) > 45:
+            print(f"stb: follower loop {tag} starts at {figures[f'phase0_fvf_{tag}_deg']} degrees",
+                  file=sys.stderr)
+            return 1
+    for name in wanted + names:
+        print(f"{name} = {figures[name]:.6g}")
+    print(f"pm_fvf_deg = {min(figures[f'pm_fvf_{tag}_deg'] for tag in LOOPS):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,120 @@
+"""Tests of the follower-loop break that benches/stb.py adds to lep_core."""
+import cmath
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+spec = importlib.util.spec_from_file_location("stb", os.path.join(ROOT, "benches", "stb.py"))
+stb = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(stb)
+
+CORE = """* two cells
+.subckt lep_other a vss
+R1 a vss 1k
+.ends
+.subckt lep_core xp xfp g y vss
+XM2CP xp g cp vdda sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40
++ nf=2
+XM2CFP xfp g cfp vdda sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40
+XM1P y g xp xp sky130_fd_pr__nfet_g5v0d10v5 L=10 W=1000
+.ends
+"""
+TWO = {"p": ("XM2CP", "xp"), "fp": ("XM2CFP", "xfp")}
+
+
+class AddBreaks(unittest.TestCase):
+
+    def test_known_answer(self):
+        out = stb.add_breaks(CORE, TWO)
+        self.assertIn("XM2CP brk_p g cp vdda sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40", out)
+        self.assertIn("XM2CFP brk_fp g cfp vdda", out)
+        self.assertIn("Lbrk_p brk_p xp 1e6", out)
+        self.assertIn("Cbrk_fp brk_fp ret_fp 1", out)
+        self.assertIn("Vret_p ret_p vss dc 0", out)
+        self.assertIn("Itest_fp vss xfp dc 0 ac {ac_fp}", out)
+        # the follower itself and the other cell stay as they were
+        self.assertIn("XM1P y g xp xp", out)
+        self.assertIn("R1 a vss 1k", out)
+        core = out[out.index(".subckt lep_core"):]
+        self.assertLess(core.index("Itest_fp"), core.index(".ends"))
+
+    def test_missing_loop_fails(self):
+        with self.assertRaises(ValueError):
+            stb.add_breaks(CORE, {**TWO, "n": ("XM2CN", "xn")})
+
+    def test_drain_on_another_node_fails(self):
+        with self.assertRaises(ValueError):
+            stb.add_breaks(CORE, {"p": ("XM2CP", "xn")})
+
+    def test_missing_cell_fails(self):
+        with self.assertRaises(ValueError):
+            stb.add_breaks(CORE.replace("lep_core", "lep_elsewhere"), TWO)
+
+
+TOY = """* toy follower loop with a known return ratio
+.param ac_p=1
+.subckt shunt d g s b
+G1 d s g 0 {gm2}
+.ends
+.subckt lep_core xp vss
+Rx xp vss {rx}
+Cx xp vss {cx}
+G0 vss y xp vss {gm1}
+Ry y vss {ry}
+Cy y vss {cy}
+XM2CP xp y vss vss shunt
+.ends
+.param gm1=1m ry=1Meg cy=1p gm2=1m rx=1k cx=10p
+X1 xp 0 lep_core
+.control
+ac dec 50 100 1G
+let loop = -i(v.x1.vret_p)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac t0_db find loop_db at=100
+meas ac crossover when loop_db=0
+meas ac phase_fc find loop_phase at=crossover
+let pm_deg = 180 + phase_fc
+print t0_db pm_deg
+.endc
+.end
+"""
+
+
+@unittest.skipUnless(shutil.which("ngspice"), "ngspice is needed")
+class ReturnRatio(unittest.TestCase):
+
+    def test_matches_the_analytic_loop(self):
+        # G0 raises y with x and the shunt pulls x down with y, so T = gm1 ry gm2 rx
+        gm1, ry, cy, gm2, rx, cx = 1e-3, 1e6, 1e-12, 1e-3, 1e3, 10e-12
+        text = stb.add_breaks(TOY, {"p": ("XM2CP", "xp")})
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "toy.sp")
+            with open(path, "w") as handle:
+                handle.write(text)
+            result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+        values = dict(re.findall(r"^(t0_db|pm_deg)\s*=\s*(\S+)", result.stdout, re.M))
+        self.assertEqual(set(values), {"t0_db", "pm_deg"}, result.stdout[-2000:])
+
+        def loop(f):
+            s = 2j * math.pi * f
+            return gm1 * ry / (1 + s * ry * cy) * gm2 * rx / (1 + s * rx * cx)
+        low, high = 1e3, 1e9
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
+        pm = 180 + math.degrees(cmath.phase(loop(low)))
+        self.assertAlmostEqual(float(values["t0_db"]), 20 * math.log10(abs(loop(100))), delta=0.05)
+        self.assertAlmostEqual(float(values["pm_deg"]), pm, delta=1.0)
+        # a swapped sign would read 180 degrees away
+        self.assertLess(pm, 90)
+
+
+if __name__ == "__main__":
+    unittest.main()
