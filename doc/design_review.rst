@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading it against the
 specification, in three passes (ordinary operation, limits and mode changes, the
-budgets), and a second time by reading the plan alone. The table keeps every
+budgets), and a second time by reading the plan and the specification again.
+Nothing was simulated in either review. The table keeps every
 fault that was shown with a concrete case, what was done about it, and the run
 that covers it. Figures quoted here name their run. A case whose run is not in
 place yet says so and stands on the pending list (signoff/pending).
@@ -36,7 +37,8 @@ place yet says so and stands on the pending list (signoff/pending).
        the input tail sits at the tap between the two RS units so its noise is
        common mode, and the input followers are 5,000 µm² each.
      - The noise bench at every corner, which prints each budget group beside
-       the total (benches/noise_groups.py), row noise_1k. Not met yet.
+       the total (benches/noise_groups.py), row noise_1k: 38.2 nV/rtHz at
+       ss_hot in run S2.
    * - R3
      - With bodies at VSS the NMOS followers follow with slope 1/(1+η), which
        scales the gain by (1+η_fb)/(1+η_in) and moves it with the common mode.
@@ -46,8 +48,9 @@ place yet says so and stands on the pending list (signoff/pending).
        n-well with its body tied to its source. The p-well to deep n-well
        capacitance is carried as an estimated capacitor at each follower source.
      - The ac bench prints the gain at 1 kHz at cm_shift -0.25, 0 and +0.25
-       besides the rows gain_low and gain_high at both ends; the cmrr bench at
-       both ends. pm_local is not measured yet.
+       besides the rows gain_low and gain_high at both ends (in run S2 the
+       gain at tt moves by 0.002 dB over the range), the cmrr bench at both
+       ends, and pm_local in the stb bench.
    * - R4
      - The comparator row allows 5 mV at the output (0.25 mV at the input),
        which with the other offset terms at ss_hot gives 0.61 mV.
@@ -65,9 +68,9 @@ place yet says so and stands on the pending list (signoff/pending).
        crossover or more, and degeneration in place of length at the diode
        nodes.
      - The stb bench, which breaks both loops at the feedback follower gates
-       and prints the crossover frequency beside each margin, rows
-       pm_differential and pm_common_mode at both common-mode ends. The follower
-       loops (pm_local) sit inside lep_core and have no break yet.
+       and the four follower loops at their shunt cascode drains, and prints the
+       crossover frequency beside each margin, rows pm_differential,
+       pm_common_mode and pm_local at both common-mode ends.
    * - R6
      - vcm is VDDA/2, so a common-mode error flips sign between the two ends of
        the bridge range, and an offset taken at one end reads low.
