@@ -41,6 +41,7 @@ unit:
 
 # everything CI runs: builds, own tests, then signoff on each configuration
 test: all unit logic
+	@echo "signoff/pending:"; cat signoff/pending
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
