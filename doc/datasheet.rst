@@ -65,7 +65,7 @@ Pins
 Characteristics
 ---------------
 
-All figures are from run S2 of the README (signoff run of
+All figures are from run S3 of the README (signoff run of
 signoff/lepbridge.toml on the schematics with estimated wire loads), worst over
 tt, ss_cold, ss_hot and ff_hot, both ends of the common-mode range, and ten
 mismatch samples where the row has them. None is from an extracted layout.
@@ -75,34 +75,34 @@ mismatch samples where the row has them. None is from an extracted layout.
 
    * - Parameter
      - Limit
-     - Worst in S2
+     - Worst in S3
    * - Closed-loop gain, 10 Hz to 10 kHz
      - 25.6 to 26.4 dB
-     - 25.775 to 25.971 dB
+     - 25.809 to 25.972 dB
    * - Input offset after calibration
      - 0.5 mV
-     - 0.164 mV
+     - 0.178 mV
    * - Input offset before calibration (reported only)
      -
-     - 6.5 mV largest
+     - 6.6 mV largest
    * - Calibration time after reset release
      - 200 µs
      - 170.04 µs
    * - Output common mode settled after the supply ramp
      - 40 µs
-     - 1.42 µs
+     - 1.98 µs
    * - CMRR at 50 Hz after calibration
      - 80 dB
-     - 85.1 dB
+     - 85.2 dB
    * - Input noise at 1 kHz
      - 40 nV/√Hz
-     - 38.2 nV/√Hz
+     - 37.2 nV/√Hz
    * - Input noise, 0.1 Hz to 1 kHz (stretch, estimate from .noise)
      - 2 µVrms
-     - 2.002 µVrms
+     - 1.89 µVrms
    * - Phase margin, differential / common-mode / follower loops, 20 pF
      - 55°
-     - 86.6° / 78.2° / 59.9°
+     - 86.6° / 78.1° / 67.7°
    * - 5 V supply current at typical
      - 1.2 mA
      - 0.598 mA
@@ -130,9 +130,9 @@ followers ahead of the input pairs. We changed four things.
   stays far below RS. The NMOS followers sit in isolated p-wells tied to their
   sources, so their body effect does not scale the gain or move it with the
   common mode.
-* A bridge band in place of 0.1 to 200 Hz. The closed-loop bandwidth is 97 to
-  127 kHz over the corners in S2, so the gain holds to 10 kHz. RS and RF are 10 kΩ and 200 kΩ
+* A bridge band in place of 0.1 to 200 Hz. The closed-loop bandwidth is 91 to
+  116 kHz over the corners in S3, so the gain holds to 10 kHz. RS and RF are 10 kΩ and 200 kΩ
   from 5 kΩ units, which keeps their thermal noise inside the 40 nV/√Hz budget.
-* An offset trim. SKY130 mismatch leaves millivolts at the input (up to 6.5 mV
-  in S2's samples), so a 7-bit current DAC at the summing nodes and a
+* An offset trim. SKY130 mismatch leaves millivolts at the input (up to 6.6 mV
+  in S3's samples), so a 7-bit current DAC at the summing nodes and a
   comparator on the outputs trim it at start-up.

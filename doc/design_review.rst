@@ -5,7 +5,8 @@ The plan was reviewed before design work by reading it against the
 specification, in three passes (ordinary operation, limits and mode changes, the
 budgets), and a second time by reading the plan and the specification again.
 Nothing was simulated in either review. The table keeps every
-fault that was shown with a concrete case, what was done about it, and the run
+fault that was shown with a concrete case (R1 to R7 from the first review, C1
+from the second), what was done about it, and the run
 that covers it. Figures quoted here name their run. A case whose run is not in
 place yet says so and stands on the pending list (signoff/pending).
 
@@ -37,8 +38,8 @@ place yet says so and stands on the pending list (signoff/pending).
        the input tail sits at the tap between the two RS units so its noise is
        common mode, and the input followers are 5,000 µm² each.
      - The noise bench at every corner, which prints each budget group beside
-       the total (benches/noise_groups.py), row noise_1k: 38.2 nV/rtHz at
-       ss_hot in run S2.
+       the total (benches/noise_groups.py), row noise_1k: 37.2 nV/rtHz at
+       ss_hot in run S3.
    * - R3
      - With bodies at VSS the NMOS followers follow with slope 1/(1+η), which
        scales the gain by (1+η_fb)/(1+η_in) and moves it with the common mode.
@@ -48,7 +49,7 @@ place yet says so and stands on the pending list (signoff/pending).
        n-well with its body tied to its source. The p-well to deep n-well
        capacitance is carried as an estimated capacitor at each follower source.
      - The ac bench prints the gain at 1 kHz at cm_shift -0.25, 0 and +0.25
-       besides the rows gain_low and gain_high at both ends (in run S2 the
+       besides the rows gain_low and gain_high at both ends (in run S3 the
        gain at tt moves by 0.002 dB over the range), the cmrr bench at both
        ends, and pm_local in the stb bench.
    * - R4
@@ -84,7 +85,7 @@ place yet says so and stands on the pending list (signoff/pending).
      - minor
      - Every run is listed in the budget.
      - The CI wall time of each landing is recorded in the README.
-   * - S1
+   * - C1
      - rst_n is asynchronous and may rise inside the flops' recovery window at a
        rising clock edge. If the sequence state advanced while cal stayed low,
        the search would run on the live bridge signal.

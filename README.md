@@ -50,27 +50,27 @@ committed.
 
 ## Results
 
-Every figure below comes from run **S2**: `signoff run signoff/lepbridge.toml`
-on commit 5f7558b, with every block simulated from its schematic netlist
+Every figure below comes from run **S3**: `signoff run signoff/lepbridge.toml`
+on commit be4b798, with every block simulated from its schematic netlist
 (estimated wire loads, no extraction). Rows with samples hold over ten
 fixed-seed mismatch runs at each corner. No figure comes from a model or an
 extracted layout yet.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| gain_low, closed-loop gain 10 Hz to 10 kHz | ≥ 25.6 dB | 25.775 dB | ss_hot, cm -0.25 V | schematic |
-| gain_high | ≤ 26.4 dB | 25.971 dB | tt, cm -0.25 V | schematic |
-| offset_trimmed, after calibration | ≤ 0.5 mV | 0.164 mV | ss_hot, sample 4 | schematic |
-| offset_untrimmed (reported only) | | 6.52 mV largest | tt | schematic |
+| gain_low, closed-loop gain 10 Hz to 10 kHz | ≥ 25.6 dB | 25.809 dB | ss_hot, cm -0.25 V | schematic |
+| gain_high | ≤ 26.4 dB | 25.972 dB | tt, cm -0.25 V | schematic |
+| offset_trimmed, after calibration | ≤ 0.5 mV | 0.178 mV | ff_hot, sample 9 | schematic |
+| offset_untrimmed (reported only) | | 6.55 mV largest | | schematic |
 | cal_time | ≤ 200 µs | 170.04 µs | ss_cold | schematic |
-| startup | ≤ 40 µs | 1.42 µs | ss_cold | schematic |
-| function, step gain after calibration | 25.6 to 26.4 dB | 25.697 to 26.12 dB | ss_hot | schematic |
-| cmrr at 50 Hz after calibration | ≥ 80 dB | 85.1 dB | ss_cold, cm +0.25 V | schematic |
-| noise_1k | ≤ 40 nV/√Hz | 38.2 nV/√Hz | ss_hot | schematic, .noise |
-| noise_integrated, 0.1 Hz to 1 kHz (stretch) | ≤ 2 µVrms | 2.002 µVrms, missed | ss_hot | schematic, .noise estimate |
+| startup | ≤ 40 µs | 1.98 µs | ss_cold | schematic |
+| function, step gain after calibration | 25.6 to 26.4 dB | 25.726 to 26.121 dB | ss_hot (lowest) | schematic |
+| cmrr at 50 Hz after calibration | ≥ 80 dB | 85.2 dB | ss_cold, cm +0.25 V | schematic |
+| noise_1k | ≤ 40 nV/√Hz | 37.2 nV/√Hz | ss_hot | schematic, .noise |
+| noise_integrated, 0.1 Hz to 1 kHz (stretch) | ≤ 2 µVrms | 1.89 µVrms | ss_hot | schematic, .noise estimate |
 | pm_differential | ≥ 55° | 86.6° | ff_hot | schematic |
-| pm_common_mode | ≥ 55° | 78.2° | ff_hot | schematic |
-| pm_local, four follower loops | ≥ 55° | 59.9° | ff_hot | schematic |
+| pm_common_mode | ≥ 55° | 78.1° | ff_hot | schematic |
+| pm_local, four follower loops | ≥ 55° | 67.7° | ff_hot | schematic |
 | supply_current | ≤ 1.2 mA | 0.598 mA | tt | schematic |
 | typical_run, 1 kHz gain | 25.6 to 26.4 dB | 25.97 dB | tt | schematic |
 | comparator_offset | ≤ 5 mV | 0.768 mV | ss_hot | schematic |
@@ -80,9 +80,10 @@ extracted layout yet.
 | logic_bench, logic_reset | | not measured | | the logic command bench is not built |
 | flow_setup, flow_hold, flow_violations | | not measured | | the flow is not built |
 
-The noise bench prints each budget group beside the total. At ss_hot in S2 the
-largest groups are the input followers, the follower sources, shunts and
-feedback tails, RS, and the output mirrors with the CMFB sources.
+The noise bench prints each budget group beside the total. At ss_hot in S3 the
+largest groups are the follower sources, shunts and feedback tails
+(19.4 nV/√Hz), the input followers (18.5), RS (16.2), the PMOS followers (13.5)
+and the output mirrors with the CMFB sources (9.9).
 
 Every row not met and every part not built yet stands in signoff/pending with
 its reason. The model, the logic command bench, the flow, the drawn lep_core
@@ -91,7 +92,7 @@ and the four planted faults are not built yet.
 ### CPU time at tt
 
 One run of each bench at tt, from `signoff sim signoff/lepbridge.toml BENCH
---corner tt` on commit 5f7558b (user CPU seconds including signoff's own work,
+--corner tt` on commit 5f7558b, the design one step before S3 (user CPU seconds including signoff's own work,
 one thread per ngspice run; comp, cmrr and cal without mismatch).
 
 | Bench | What it runs | CPU s |
@@ -105,7 +106,7 @@ one thread per ngspice run; comp, cmrr and cal without mismatch).
 | cal | power-up and calibration of lepbridge with lep_cal in d_cosim | 37.4 |
 | typ | cal run followed by one period of 1 kHz and the supply current | 63.9 |
 
-S2 took 7 min 16 s of wall time on 8 cores (54 CPU minutes). The CI wall time of
+S3 took 6 min 32 s of wall time on 8 cores (49 CPU minutes). The CI wall time of
 each landing is recorded below.
 
 | Landing | .ci/run wall time |
