@@ -107,11 +107,11 @@ one thread per ngspice run; comp, cmrr and cal without mismatch).
 | typ | cal run followed by one period of 1 kHz and the supply current | 63.9 |
 
 S3 took 6 min 32 s of wall time on 8 cores (49 CPU minutes). The CI wall time of
-each landing is recorded below.
+each landing is recorded below, as measured in a fresh clone on this machine (8 cores).
 
 | Landing | .ci/run wall time |
 |---|---|
-| CI_LANDING | CI_WALL |
+| d52eaba, `bash .ci/run` in a fresh clone with an empty HOME, before landing | 6 min 39 s |
 
 ## Use
 
