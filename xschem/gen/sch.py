@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # Types out an xschem schematic from a device list, with a label on every pin.
 # Usage: sch.py CELL.dev CELL.sch
-import sys, re
+import sys
 JA = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
       'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
       'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0')
@@ -30,7 +30,7 @@ def main(src, dst):
             name, W, Lg, nf, d, g, s, b = f[1:9]
             model = 'nfet_g5v0d10v5' if kind == 'N' else 'pfet_g5v0d10v5'
             if len(f) > 9: model = f[9]
-            out.append(f'C {{sky130_fd_pr/{model.replace("_g5v0d10v5","_g5v0d10v5")}.sym}} {x} {y} 0 0 {{name={name} W={W} L={Lg} nf={nf} mult=1 {JA} model={model} spiceprefix=X}}')
+            out.append(f'C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} W={W} L={Lg} nf={nf} mult=1 {JA} model={model} spiceprefix=X}}')
             if kind == 'N':
                 L(x+20, y-30, d); L(x-20, y, g); L(x+20, y+30, s); L(x+20, y, b)
             else:
