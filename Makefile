@@ -29,7 +29,7 @@ typ: all
 	signoff sim $(CONFIG) typ --corner tt
 
 # power-up and calibration, ten fixed-seed mismatch runs at every corner
-CORNERS := tt ss_cold ss_hot ff_hot
+CORNERS := tt ss_cold ss_hot ss_hot_rlow ff_hot
 cal: all
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) cal --corner $$corner || exit 1; \
