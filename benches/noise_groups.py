@@ -6,30 +6,147 @@ noise_devices.txt. Each device's output noise density is referred to the input
 through the run's own gain (onoise over inoise) and summed in quadrature into
 the groups of the noise budget. The groups must add up to the total, or the
 table was not read in full and the script fails.
+
+lep_core may be an extraction whose devices are renumbered, so its devices are
+grouped by their terminal nets in the run's netlist (cells.spice), which keep
+their names; the other blocks are grouped by instance name.
 """
 import math
 import os
 import re
 import sys
 
-# first match wins; paths are the device's instance path below the bench
+GROUP_NAMES = ["rs", "rf", "input_switches", "pmos_followers", "input_followers", "copies",
+               "diode_loads", "follower_sources_shunts_tails", "output_mirrors_cmfb", "dac", "other"]
+
+# blocks outside lep_core: first match wins on the instance path below the bench
 GROUPS = [
-    ("rs", r"\.xcore\.xrs\d+$"),
-    ("rf", r"\.xcore\.xrf\d+$"),
     ("input_switches", r"\.xsf\.xmsw[pn]$"),
     ("pmos_followers", r"\.xsf\."),
-    ("input_followers", r"\.xcore\.xm1[pn]$"),
-    ("copies", r"\.xcore\.(xm3|xr3)"),
     ("diode_loads", r"\.xomir\.(xmd|xrd)"),
-    ("follower_sources_shunts_tails", r"\.xcore\.(xmib|xrib|xm2|xr2|xmtf|xmtcf|xrtf)"),
     ("output_mirrors_cmfb", r"\.xomir\."),
     ("dac", r"\.xdac\."),
     ("other", r"."),
 ]
+CORE_PATH = re.compile(r"^\.xdut\.xcore\.(?P<instance>[^.]+)$")
+CORE_PORTS = {"sfp", "sfn", "outp", "outn", "sump", "sumn", "rfmid", "ibp_core", "ibn_core",
+              "vdda", "vss"}
+MODEL = re.compile(r"^sky130_fd_pr__(?P<kind>nfet|pfet|res)_", re.I)
 
 MOS = re.compile(r"^onoise\.m\.(?P<path>.+)\.msky130_fd_pr__[a-z0-9_]+$")
 RES = re.compile(r"^onoise_r\.(?P<path>.+)\.x0\.(?P<part>rbody|rhead)$")
 LINE = re.compile(r"^\s*(?P<name>\S+)\s*=\s*(?P<value>\S+)\s*$")
+
+
+def core_devices(netlist):
+    """Return [(instance, kind, nets)] of subcircuit lep_core; kind is n, p or r."""
+    lines = re.sub(r"\n\+", " ", netlist).splitlines()
+    start = next((i for i, line in enumerate(lines) if re.match(r"\.subckt\s+lep_core\s", line, re.I)), None)
+    if start is None:
+        raise ValueError("no subcircuit lep_core in the netlist")
+    devices = []
+    for line in lines[start + 1:]:
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0].startswith(".ends"):
+            return devices
+        model = next((k for k, word in enumerate(fields) if MODEL.match(word)), None)
+        if fields[0].startswith("x") and model is not None:
+            kind = MODEL.match(fields[model])["kind"][0]
+            count = 2 if kind == "r" else 4
+            if model < 1 + count:
+                raise ValueError(f"{fields[0]} in lep_core has too few terminals")
+            devices.append((fields[0], kind, fields[1:1 + count]))
+    raise ValueError("subcircuit lep_core has no .ends")
+
+
+def core_groups(devices):
+    """Return {instance: group} for lep_core, from terminal nets alone.
+
+    The followers are the NMOS with their gates on sfp/sfn (input cell) and
+    outp/outn (feedback cell). Shunt and copy cascodes are the PMOS on ibp_core
+    with their drains on a follower source or on a summing node; the shunts,
+    copies and follower current sources hang from those and from the follower
+    drains; the feedback tails sit under the feedback follower sources. Resistor
+    strings joined to a device's source through nets that only resistors touch
+    take that device's group. RS touches the input follower sources, RF is the
+    string between the feedback follower sources.
+    """
+    at = {}
+    for instance, kind, nets in devices:
+        for net in set(nets):
+            at.setdefault(net, []).append((instance, kind, nets))
+    mos = [(i, k, n) for i, k, n in devices if k in "np"]
+    resistors = [(i, k, n) for i, k, n in devices if k == "r"]
+
+    def of(kind, gate=None, drains=None):
+        return [(i, n) for i, k, n in mos if k == kind and (gate is None or n[1] in gate)
+                and (drains is None or n[0] in drains)]
+
+    groups = {}
+    x_in = {n[2] for i, n in of("n", gate={"sfp", "sfn"})}
+    x_fb = {n[2] for i, n in of("n", gate={"outp", "outn"})}
+    if len(x_in) != 2 or len(x_fb) != 2:
+        raise ValueError("lep_core: followers not found by their gates")
+    y_all = {n[0] for i, n in of("n", gate={"sfp", "sfn", "outp", "outn"})}
+    for i, _ in of("n", gate={"sfp", "sfn"}):
+        groups[i] = "input_followers"
+
+    sources = {}
+    shunt_cascodes = of("p", gate={"ibp_core"}, drains=x_in | x_fb)
+    copy_cascodes = of("p", gate={"ibp_core"}, drains={"sump", "sumn"})
+    for i, n in shunt_cascodes:
+        groups[i] = "follower_sources_shunts_tails"
+    for i, n in copy_cascodes:
+        groups[i] = "copies"
+    for i, n in of("p", drains={n[2] for _, n in shunt_cascodes}):
+        groups[i] = "follower_sources_shunts_tails"
+        sources[n[2]] = groups[i]
+    for i, n in of("p", drains={n[2] for _, n in copy_cascodes}):
+        groups[i] = "copies"
+        sources[n[2]] = groups[i]
+    for i, n in of("p", drains=y_all):
+        if i not in groups:
+            groups[i] = "follower_sources_shunts_tails"
+            sources[n[2]] = groups[i]
+    tail_cascodes = of("n", drains=x_fb)
+    for i, n in tail_cascodes:
+        groups[i] = "follower_sources_shunts_tails"
+    for i, n in of("n", drains={n[2] for _, n in tail_cascodes}):
+        groups[i] = "follower_sources_shunts_tails"
+        sources[n[2]] = groups[i]
+
+    def only_resistors(net):
+        return net not in CORE_PORTS and all(k == "r" for _, k, _ in at[net])
+
+    def string(net, stop):
+        """Resistors reached from net through nets that only resistors touch."""
+        found, todo, seen = set(), [net], {net}
+        while todo:
+            here = todo.pop()
+            for i, k, n in at.get(here, []):
+                if k != "r" or i in found:
+                    continue
+                found.add(i)
+                for other in n:
+                    if other not in seen and other not in stop and (only_resistors(other) or other == "rfmid"):
+                        seen.add(other)
+                        todo.append(other)
+        return found
+
+    for net, group in sources.items():
+        for i in string(net, stop=set()):
+            groups.setdefault(i, group)
+    for i, _, n in resistors:
+        if set(n) & x_in:
+            groups[i] = "rs"
+    for net in x_fb:
+        for i in string(net, stop=x_fb):
+            groups.setdefault(i, "rf")
+    for i, _, _ in devices:
+        groups.setdefault(i, "other")
+    return groups
 
 
 def read_table(path):
@@ -46,8 +163,10 @@ def read_table(path):
     return values
 
 
-def group_noise(values):
+def group_noise(values, core=None):
     """Return (groups in V^2/Hz at the input, total at the input, devices with no figure).
+
+    `core` maps each lep_core instance to its group; a core device missing from it fails.
 
     The kit gives some fully-on 5 V NMOS devices a noise of nan. Those are counted
     and left out; the sum check in main() then shows whether they mattered.
@@ -58,7 +177,7 @@ def group_noise(values):
     if values["inoise_spectrum"] <= 0:
         raise ValueError("inoise_spectrum is not positive")
     gain = values["onoise_spectrum"] / values["inoise_spectrum"]
-    groups = {name: 0.0 for name, _ in GROUPS}
+    groups = {name: 0.0 for name in GROUP_NAMES}
     devices = 0
     invalid = 0
     for name, value in values.items():
@@ -70,10 +189,14 @@ def group_noise(values):
             invalid += 1
             continue
         path = "." + match["path"]
-        for group, pattern in GROUPS:
-            if re.search(pattern, path):
-                groups[group] += (value / gain) ** 2
-                break
+        inside = CORE_PATH.match(path)
+        if inside:
+            if core is None or inside["instance"] not in core:
+                raise ValueError(f"lep_core device {inside['instance']} is not in the netlist")
+            group = core[inside["instance"]]
+        else:
+            group = next(group for group, pattern in GROUPS if re.search(pattern, path))
+        groups[group] += (value / gain) ** 2
     if devices == 0:
         raise ValueError("no device noise in the table")
     if math.isnan(values["inoise_spectrum"]):
@@ -85,7 +208,9 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     table = os.path.join(folder, "noise_devices.txt")
     try:
-        groups, total, invalid = group_noise(read_table(table))
+        with open(os.path.join(folder, "cells.spice")) as handle:
+            core = core_groups(core_devices(handle.read()))
+        groups, total, invalid = group_noise(read_table(table), core)
     except (OSError, ValueError) as error:
         print(f"noise_groups: {error}", file=sys.stderr)
         return 1

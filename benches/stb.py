@@ -4,7 +4,7 @@
 The differential and common-mode loops are broken at the feedback follower gates
 by benches/stb.sp. The four follower loops live inside lep_core, so this script
 adds their break to a copy of the lep_core netlist that signoff hands over: the
-drain of each shunt cascode moves to a node of its own, an inductor carries its
+drain of each shunt cascode (every parallel piece of it) moves to a node of its own, an inductor carries its
 dc current on to the follower source, and a 1 F capacitor into a 0 V source
 returns its ac current. A test current at the follower source then gives the
 return ratio. Both decks run on the same header and netlists, one thread each.
@@ -17,13 +17,9 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# loop tag: shunt cascode instance, follower source node
-LOOPS = {
-    "p": ("XM2CP", "xp"),
-    "n": ("XM2CN", "xn"),
-    "fp": ("XM2CFP", "xfp"),
-    "fn": ("XM2CFN", "xfn"),
-}
+# loop tag: gate of its NMOS follower
+LOOPS = {"p": "sfp", "n": "sfn", "fp": "outp", "fn": "outn"}
+CASCODE_GATE = "ibp_core"
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -35,9 +31,25 @@ set ngbehavior=hsa
 FIGURE = re.compile(r"^\s*(?P<name>[a-z0-9_]+)\s*=\s*(?P<value>\S+)\s*$")
 
 
+def devices(lines):
+    """Yield (line index, fields, channel type) for every 5 V MOS among `lines`."""
+    for i, line in lines:
+        fields = line.split()
+        model = next((k for k, word in enumerate(fields)
+                      if re.fullmatch(r"sky130_fd_pr__[np]fet_g5v0d10v5", word, re.I)), None)
+        if fields and fields[0].lower().startswith("x") and model == 5:
+            yield i, fields, fields[model].lower()[14]
+
+
 def add_breaks(netlist, loops=LOOPS, cell="lep_core"):
-    """Return netlist with every loop of `loops` broken inside subcircuit `cell`."""
-    lines = netlist.splitlines()
+    """Return netlist with every loop of `loops` broken inside subcircuit `cell`.
+
+    Devices are found by their terminal nets, so an extracted cell with renumbered
+    and split devices is broken the same way: the follower is the NMOS whose gate
+    is the loop's input, and every PMOS piece with its gate on the cascode bias and
+    its drain on that follower's source is a shunt cascode.
+    """
+    lines = re.sub(r"\n\+", " ", netlist).splitlines()
     start = next((i for i, line in enumerate(lines)
                   if re.match(rf"\.subckt\s+{cell}\s", line, re.I)), None)
     if start is None:
@@ -46,23 +58,33 @@ def add_breaks(netlist, loops=LOOPS, cell="lep_core"):
     if end is None:
         raise ValueError(f"subcircuit {cell} has no .ends")
     ground = lines[start].split()[-1]
+    body = [(i, lines[i]) for i in range(start + 1, end)]
+
+    sources = {}
+    for _, fields, kind in devices(body):
+        for tag, gate in loops.items():
+            if kind == "n" and fields[2].lower() == gate:
+                sources.setdefault(tag, set()).add(fields[3].lower())
+    missing = sorted(set(loops) - set(sources))
+    if missing:
+        raise ValueError("no follower for loops " + ", ".join(missing))
+    for tag, nets in sources.items():
+        if len(nets) != 1:
+            raise ValueError(f"follower of loop {tag} has its source on {', '.join(sorted(nets))}")
+    sources = {tag: nets.pop() for tag, nets in sources.items()}
+
     found = {}
-    for i in range(start + 1, end):
-        fields = lines[i].split()
-        if not fields:
-            continue
-        for tag, (instance, source) in loops.items():
-            if fields[0].lower() == instance.lower():
-                if len(fields) < 5 or fields[1].lower() != source.lower():
-                    raise ValueError(f"{instance} does not have its drain on {source}")
+    for i, fields, kind in devices(body):
+        for tag, source in sources.items():
+            if kind == "p" and fields[2].lower() == CASCODE_GATE and fields[1].lower() == source:
                 fields[1] = f"brk_{tag}"
                 lines[i] = " ".join(fields)
-                found[tag] = source
+                found[tag] = found.get(tag, 0) + 1
     missing = sorted(set(loops) - set(found))
     if missing:
         raise ValueError("no shunt cascode for loops " + ", ".join(missing))
     added = []
-    for tag, source in found.items():
+    for tag, source in sources.items():
         added += [f"Lbrk_{tag} brk_{tag} {source} 1e6",
                   f"Cbrk_{tag} brk_{tag} ret_{tag} 1",
                   f"Vret_{tag} ret_{tag} {ground} dc 0",

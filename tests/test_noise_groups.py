@@ -2,6 +2,7 @@
 import importlib.util
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -19,6 +20,60 @@ RS2 = "onoise_r.xdut.xcore.xrs2.x0.rhead"
 RF = "onoise_r.xdut.xcore.xrf7.x0.rbody"
 
 
+NFET = "sky130_fd_pr__nfet_g5v0d10v5 L=4 W=40"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5 L=4 W=40"
+RES = "sky130_fd_pr__res_high_po_2p85 L=40"
+CELLS = f""".subckt lep_other a vss
+XM1P a a vss vss {NFET}
+.ends
+.subckt lep_core sfp sfn outp outn sump sumn rfmid ibp_core ibn_core vdda vss
+XM1P yp sfp xp xp {NFET}
++ nf=2
+XM1N yn sfn xn xn {NFET}
+XM1FP yfp outp xfp xfp {NFET}
+XM1FN yfn outn xfn xfn {NFET}
+XRS1 xp tap vss {RES}
+XRS2 tap xn vss {RES}
+XRF7 xfp rf7 vss {RES}
+XRF8 rf7 rfmid vss {RES}
+XRF9 rfmid xfn vss {RES}
+XM2CP xp ibp_core c2p vdda {PFET}
+XM2P c2p yp s2p vdda {PFET}
+XR2P_1 vdda s2p vss {RES}
+XM3CP sump ibp_core c3p vdda {PFET}
+XM3P c3p yp s3p vdda {PFET}
+XR3P_1 vdda s3p vss {RES}
+XR3P_2 vdda s3p vss {RES}
+XMIBP1 yp pb ibp1 vdda {PFET}
+XRIBP1_1 vdda r1 vss {RES}
+XRIBP1_2 r1 ibp1 vss {RES}
+XMTCFP1 xfp ibn_core ta vss {NFET}
+XMTFP1 ta nb tb vss {NFET}
+XRTFP1 tb vss vss {RES}
+XMPREF pb pb pref vdda {PFET}
+XRPREF pref vdda vss {RES}
+CWP xp vdda 2p
+.ends
+"""
+EXPECTED = {
+    "xm1p": "input_followers", "xm1n": "input_followers", "xm1fp": "other", "xm1fn": "other",
+    "xrs1": "rs", "xrs2": "rs", "xrf7": "rf", "xrf8": "rf", "xrf9": "rf",
+    "xm2cp": "follower_sources_shunts_tails", "xm2p": "follower_sources_shunts_tails",
+    "xr2p_1": "follower_sources_shunts_tails", "xm3cp": "copies", "xm3p": "copies",
+    "xr3p_1": "copies", "xr3p_2": "copies", "xmibp1": "follower_sources_shunts_tails",
+    "xribp1_1": "follower_sources_shunts_tails", "xribp1_2": "follower_sources_shunts_tails",
+    "xmtcfp1": "follower_sources_shunts_tails", "xmtfp1": "follower_sources_shunts_tails",
+    "xrtfp1": "follower_sources_shunts_tails", "xmpref": "other", "xrpref": "other",
+}
+CORE = noise_groups.core_groups(noise_groups.core_devices(CELLS))
+
+
+def renumbered(text):
+    """The cell as an extraction gives it: every instance renamed, nets kept."""
+    names = iter(range(1000))
+    return re.sub(r"^X\w+", lambda _: f"X{next(names)}", text, flags=re.M)
+
+
 def table(entries):
     return "".join(f"{name} = {value:.6e}\n" for name, value in entries)
 
@@ -33,12 +88,43 @@ def consistent(gain, devices):
     return rows
 
 
+class CoreGroups(unittest.TestCase):
+
+    def test_known_answer(self):
+        self.assertEqual(CORE, EXPECTED)
+
+    def test_renumbered_extraction_gives_the_same_groups(self):
+        cells = renumbered(CELLS)
+        groups = noise_groups.core_groups(noise_groups.core_devices(cells))
+        names = [line.split()[0].lower() for line in CELLS.splitlines()
+                 if line.startswith("X") and "lep_other" not in line]
+        core = CELLS[CELLS.index(".subckt lep_core"):]
+        renamed = renumbered(CELLS)[renumbered(CELLS).index(".subckt lep_core"):]
+        pairs = zip([line.split()[0].lower() for line in core.splitlines() if line.startswith("X")],
+                    [line.split()[0].lower() for line in renamed.splitlines() if line.startswith("X")])
+        for old, new in pairs:
+            self.assertEqual(groups[new], EXPECTED[old], old)
+        self.assertTrue(names)
+
+    def test_missing_follower_fails(self):
+        with self.assertRaises(ValueError):
+            noise_groups.core_groups(noise_groups.core_devices(CELLS.replace(" sfn xn xn", " gx xn xn")))
+
+    def test_missing_cell_fails(self):
+        with self.assertRaises(ValueError):
+            noise_groups.core_devices(CELLS.replace("lep_core", "lep_elsewhere"))
+
+    def test_cell_without_end_fails(self):
+        with self.assertRaises(ValueError):
+            noise_groups.core_devices(CELLS[:CELLS.rindex(".ends")])
+
+
 class GroupNoise(unittest.TestCase):
 
     def test_known_answer(self):
         gain = 20.0
         rows = consistent(gain, [(MOS, 200e-9), (RS1, 120e-9), (RS2, 160e-9), (RF, 40e-9)])
-        groups, total, invalid = noise_groups.group_noise(dict(rows))
+        groups, total, invalid = noise_groups.group_noise(dict(rows), CORE)
         self.assertEqual(invalid, 0)
         self.assertAlmostEqual(math.sqrt(groups["input_followers"]), 10e-9, delta=1e-12)
         self.assertAlmostEqual(math.sqrt(groups["rs"]), 10e-9, delta=1e-12)
@@ -51,14 +137,14 @@ class GroupNoise(unittest.TestCase):
         for order in (1, -1):
             devices = [(MOS, 300e-9), (RS1, 100e-9)][::order]
             rows = dict(consistent(10.0, devices if devices[0][0] == MOS else devices[::-1]))
-            groups, _, _ = noise_groups.group_noise(rows)
+            groups, _, _ = noise_groups.group_noise(rows, CORE)
             self.assertGreater(groups["input_followers"], groups["rs"])
             self.assertAlmostEqual(math.sqrt(groups["input_followers"]) / math.sqrt(groups["rs"]), 3.0, places=6)
 
     def test_nan_device_is_counted_and_left_out(self):
         rows = dict(consistent(20.0, [(MOS, 200e-9), (RS1, 200e-9)]))
         rows["onoise.m.xdut.xcomp.xmi3.msky130_fd_pr__nfet_g5v0d10v5"] = float("nan")
-        groups, _, invalid = noise_groups.group_noise(rows)
+        groups, _, invalid = noise_groups.group_noise(rows, CORE)
         self.assertEqual(invalid, 1)
         self.assertEqual(groups["other"], 0.0)
 
@@ -66,17 +152,26 @@ class GroupNoise(unittest.TestCase):
         rows = dict(consistent(20.0, [(MOS, 1e-7), (RS1, 1e-7)]))
         del rows["inoise_spectrum"]
         with self.assertRaises(ValueError):
-            noise_groups.group_noise(rows)
+            noise_groups.group_noise(rows, CORE)
 
     def test_no_devices_fails(self):
         with self.assertRaises(ValueError):
-            noise_groups.group_noise({"onoise_spectrum": 1e-6, "inoise_spectrum": 5e-8})
+            noise_groups.group_noise({"onoise_spectrum": 1e-6, "inoise_spectrum": 5e-8}, CORE)
 
-    def run_script(self, text):
+    def test_core_device_missing_from_netlist_fails(self):
+        rows = dict(consistent(20.0, [(MOS, 200e-9), (RS1, 120e-9)]))
+        rows["onoise.m.xdut.xcore.xm9.msky130_fd_pr__nfet_g5v0d10v5"] = 1e-9
+        with self.assertRaises(ValueError):
+            noise_groups.group_noise(rows, CORE)
+
+    def run_script(self, text, cells=CELLS):
         with tempfile.TemporaryDirectory() as folder:
             if text is not None:
                 with open(os.path.join(folder, "noise_devices.txt"), "w") as handle:
                     handle.write(text)
+            if cells is not None:
+                with open(os.path.join(folder, "cells.spice"), "w") as handle:
+                    handle.write(cells)
             env = dict(os.environ, SIGNOFF_DIR=folder)
             return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
 
@@ -85,6 +180,10 @@ class GroupNoise(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("group_rs_nv = 10.000", result.stdout)
         self.assertIn("group_input_followers_nv = 10.000", result.stdout)
+
+    def test_script_fails_without_netlist(self):
+        rows = consistent(20.0, [(MOS, 200e-9), (RS1, 120e-9)])
+        self.assertNotEqual(self.run_script(table(rows), cells=None).returncode, 0)
 
     def test_script_fails_without_table(self):
         self.assertNotEqual(self.run_script(None).returncode, 0)

@@ -18,39 +18,50 @@ CORE = """* two cells
 .subckt lep_other a vss
 R1 a vss 1k
 .ends
-.subckt lep_core xp xfp g y vss
-XM2CP xp g cp vdda sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40
+.subckt lep_core sfp outp xp xfp ibp_core y vss
+XM2CP xp ibp_core cp vdda sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40
 + nf=2
-XM2CFP xfp g cfp vdda sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40
-XM1P y g xp xp sky130_fd_pr__nfet_g5v0d10v5 L=10 W=1000
+X12 xfp ibp_core cfp vdda sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20
+X13 xfp ibp_core cfp vdda sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20
+X14 cp y s2 vdda sky130_fd_pr__pfet_g5v0d10v5 L=4 W=400
+XM1P y sfp xp xp sky130_fd_pr__nfet_g5v0d10v5 L=10 W=1000
+X9 yf outp xfp xfp sky130_fd_pr__nfet_g5v0d10v5 L=4 W=40
 .ends
 """
-TWO = {"p": ("XM2CP", "xp"), "fp": ("XM2CFP", "xfp")}
+TWO = {"p": "sfp", "fp": "outp"}
 
 
 class AddBreaks(unittest.TestCase):
 
     def test_known_answer(self):
         out = stb.add_breaks(CORE, TWO)
-        self.assertIn("XM2CP brk_p g cp vdda sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40", out)
-        self.assertIn("XM2CFP brk_fp g cfp vdda", out)
+        self.assertIn("XM2CP brk_p ibp_core cp vdda sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40 nf=2", out)
+        # an extracted cascode in two pieces has both broken
+        self.assertIn("X12 brk_fp ibp_core cfp vdda", out)
+        self.assertIn("X13 brk_fp ibp_core cfp vdda", out)
         self.assertIn("Lbrk_p brk_p xp 1e6", out)
         self.assertIn("Cbrk_fp brk_fp ret_fp 1", out)
         self.assertIn("Vret_p ret_p vss dc 0", out)
         self.assertIn("Itest_fp vss xfp dc 0 ac {ac_fp}", out)
-        # the follower itself and the other cell stay as they were
-        self.assertIn("XM1P y g xp xp", out)
+        self.assertEqual(out.count("Lbrk_fp"), 1)
+        # the shunt, the followers and the other cell stay as they were
+        self.assertIn("X14 cp y s2 vdda", out)
+        self.assertIn("XM1P y sfp xp xp", out)
         self.assertIn("R1 a vss 1k", out)
         core = out[out.index(".subckt lep_core"):]
         self.assertLess(core.index("Itest_fp"), core.index(".ends"))
 
     def test_missing_loop_fails(self):
         with self.assertRaises(ValueError):
-            stb.add_breaks(CORE, {**TWO, "n": ("XM2CN", "xn")})
+            stb.add_breaks(CORE, {**TWO, "n": "sfn"})
 
-    def test_drain_on_another_node_fails(self):
+    def test_cascode_on_another_node_fails(self):
         with self.assertRaises(ValueError):
-            stb.add_breaks(CORE, {"p": ("XM2CP", "xn")})
+            stb.add_breaks(CORE.replace("XM2CP xp", "XM2CP xq"), TWO)
+
+    def test_follower_split_over_two_sources_fails(self):
+        with self.assertRaises(ValueError):
+            stb.add_breaks(CORE.replace("X9 yf", "X98 y sfp xq xq sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1\nX9 yf"), TWO)
 
     def test_missing_cell_fails(self):
         with self.assertRaises(ValueError):
@@ -59,16 +70,21 @@ class AddBreaks(unittest.TestCase):
 
 TOY = """* toy follower loop with a known return ratio
 .param ac_p=1
-.subckt shunt d g s b
-G1 d s g 0 {gm2}
+* stand-ins: the follower raises its drain with its source, the cascode is a wire
+.subckt sky130_fd_pr__nfet_g5v0d10v5 d g s b
+G0 b d s b {gm1}
+.ends
+.subckt sky130_fd_pr__pfet_g5v0d10v5 d g s b
+V0 s d 0
 .ends
 .subckt lep_core xp vss
 Rx xp vss {rx}
 Cx xp vss {cx}
-G0 vss y xp vss {gm1}
+XM1P y sfp xp vss sky130_fd_pr__nfet_g5v0d10v5
 Ry y vss {ry}
 Cy y vss {cy}
-XM2CP xp y vss vss shunt
+G2 c vss y vss {gm2}
+XM2CP xp ibp_core c vss sky130_fd_pr__pfet_g5v0d10v5
 .ends
 .param gm1=1m ry=1Meg cy=1p gm2=1m rx=1k cx=10p
 X1 xp 0 lep_core
@@ -93,7 +109,7 @@ class ReturnRatio(unittest.TestCase):
     def test_matches_the_analytic_loop(self):
         # G0 raises y with x and the shunt pulls x down with y, so T = gm1 ry gm2 rx
         gm1, ry, cy, gm2, rx, cx = 1e-3, 1e6, 1e-12, 1e-3, 1e3, 10e-12
-        text = stb.add_breaks(TOY, {"p": ("XM2CP", "xp")})
+        text = stb.add_breaks(TOY, {"p": "sfp"})
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "toy.sp")
             with open(path, "w") as handle:
