@@ -30,7 +30,7 @@ xls_cal cal cal_hv cal_hv_b dvdd vdda 0 lep_ls
 xls_strobe strobe clk_hv clk_hv_b dvdd vdda 0 lep_ls
 xbias ibias cal_hv cal_hv_b ib_sf ibp_core ibn_core ibp_omir ibn_omir ib_dac ib_comp vcm
 + vocm vdda 0 lep_bias
-xsf inp inn vcm cal_hv cal_hv_b sfp sfn ib_sf vdda 0 lep_sf
+xsf inp inn vcm cal_hv sfp sfn ib_sf vdda 0 lep_sf
 xcore sfp sfn gfp gfn sump sumn rfmid ibp_core ibn_core vdda 0 lep_core
 xomir sump sumn outp outn rfmid vocm ibp_omir ibn_omir vdda 0 lep_omir
 xdac trim0 trim1 trim2 trim3 trim4 trim5 trim6 cal sump sumn ib_dac dvdd vdda 0 lep_dac

@@ -12,7 +12,7 @@ xbias ibias cal_hv cal_hv_b ib_sf ibp_core ibn_core ibp_omir ibn_omir ib_dac ib_
 + vocm vdda vss lep_bias
 
 * Signal path
-xsf inp inn vcm cal_hv cal_hv_b sfp sfn ib_sf vdda vss lep_sf
+xsf inp inn vcm cal_hv sfp sfn ib_sf vdda vss lep_sf
 xcore sfp sfn outp outn sump sumn rfmid ibp_core ibn_core vdda vss lep_core
 xomir sump sumn outp outn rfmid vocm ibp_omir ibn_omir vdda vss lep_omir
 

@@ -85,41 +85,45 @@ C {ipin.sym} -1060 -100 0 0 {name=p1 lab=inp}
 C {ipin.sym} 1060 -100 0 1 {name=p2 lab=inn}
 C {iopin.sym} -900 -60 0 1 {name=p3 lab=vcm}
 C {ipin.sym} -1060 -150 0 0 {name=p4 lab=cal_hv}
-C {ipin.sym} -1060 -300 0 0 {name=p5 lab=cal_hv_b}
 C {opin.sym} -200 -250 0 0 {name=p6 lab=sfp}
 C {opin.sym} 200 -250 0 1 {name=p7 lab=sfn}
 C {iopin.sym} 0 -240 0 0 {name=p8 lab=ib_sf}
 C {iopin.sym} -1100 -640 0 1 {name=p9 lab=vdda}
 C {iopin.sym} -1100 0 0 1 {name=p10 lab=vss}
-T {cal_hv_b is not used here} -1040 -340 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -570 0 0 {name=RREF1 L=19.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -20 -570 0 0 {name=l1 lab=vss}
 T {reference, 10 uA at 0.2 V} 120 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -20 -470 0 0 {name=MREF W=40 L=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -20 -470 0 0 {name=MREF W=80 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 110 -470 0 1 {name=l2 lab=vdda}
-T {diode, a quarter of each source} 180 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -350 0 0 {name=RCAS1 L=19.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {diode, a quarter of each
+source at the same density} 180 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -350 0 0 {name=RCAS1 L=38.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -20 -350 0 0 {name=l3 lab=vss}
-T {cascode bias sits 0.2 V under pb} 120 -370 0 0 0.2 0.2 {}
+T {cascode bias sits 0.4 V under pb,
+so the source keeps about 0.3 V of
+VDS in the slow, hot, low-R corner} 120 -370 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po_0p35.sym} -540 -570 0 0 {name=RSP[4:1] L=19.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -560 -570 0 0 {name=l4 lab=vss}
 T {5 kOhm, 0.2 V at 40 uA} -420 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -520 -470 0 1 {name=MSRCP W=160 L=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -520 -470 0 1 {name=MSRCP W=320 L=4 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -660 -470 0 0 {name=l5 lab=vdda}
-T {follower source, 40 uA} -480 -500 0 0 0.2 0.2 {}
+T {follower source, 40 uA,
+W/L 80 for a low overdrive} -480 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -520 -350 0 1 {name=MCASP W=160 L=2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -660 -350 0 0 {name=l6 lab=vdda}
 T {cascode, 0.1 V overdrive} -480 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -560 -180 0 0 {name=MFP W=1600 L=1 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -560 -180 0 0 {name=MFP W=3200 L=1 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {follower, well on its source,
-short for headroom at 4.5 V} -525 -130 0 0 0.2 0.2 {}
+short for headroom at 4.5 V,
+3200 um2 for flicker} -525 -130 0 0 0.2 0.2 {}
 C {capa.sym} -360 -190 0 0 {name=CWP m=1 value=15f}
 T {wire load estimate} -345 -140 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -980 -150 0 0 {name=MSWP W=20 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {series switch, under 300 Ohm at 2.25 V} -1040 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -980 -150 0 0 {name=MSWP W=40 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {series switch, under 150 Ohm at 2.25 V
+for low thermal noise} -1040 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -840 -90 0 0 {name=MSHP W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -860 -90 0 0 {name=l7 lab=cal_hv}
 C {lab_pin.sym} -720 -90 0 1 {name=l8 lab=vss}
@@ -130,13 +134,13 @@ T {wire load estimate} -625 -70 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po_0p35.sym} 540 -570 0 1 {name=RSN[4:1] L=19.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 560 -570 0 1 {name=l9 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 -470 0 0 {name=MSRCN W=160 L=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 -470 0 0 {name=MSRCN W=320 L=4 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 660 -470 0 1 {name=l10 lab=vdda}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 -350 0 0 {name=MCASN W=160 L=2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 660 -350 0 1 {name=l11 lab=vdda}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -180 0 1 {name=MFN W=1600 L=1 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -180 0 1 {name=MFN W=3200 L=1 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {capa.sym} 360 -190 0 0 {name=CWN m=1 value=15f}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -150 0 1 {name=MSWN W=20 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -150 0 1 {name=MSWN W=40 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1000 -150 0 1 {name=l12 lab=cal_hv}
 C {lab_pin.sym} 860 -90 0 1 {name=l13 lab=cal_hv}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 -90 0 1 {name=MSHN W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
