@@ -154,7 +154,7 @@ N 1880 -620 1910 -620 {lab=vdda}
 C {lab_pin.sym} 1910 -620 0 1 {name=l35 lab=vdda}
 N 1880 -590 1880 -380 {lab=yp}
 
-C {sky130_fd_pr/res_high_po_2p85.sym} 2320 -770 0 0 {name=R3P[6:1] L=40 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2320 -770 0 0 {name=R3P[6:1] L=42.6 model=res_high_po_2p85 spiceprefix=X mult=1}
 N 2320 -900 2320 -800 {lab=vdda}
 N 2320 -740 2320 -650 {lab=s3p}
 N 2300 -770 2280 -770 {lab=vss}
@@ -177,7 +177,7 @@ N 2320 -470 2320 -440 {lab=sump}
 C {lab_pin.sym} 2320 -440 0 1 {name=l40 lab=sump}
 T {copy cascode} 2400 -458 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po_2p85.sym} 2760 -770 0 0 {name=R2P_1 L=40 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2760 -770 0 0 {name=R2P_1 L=42.6 model=res_high_po_2p85 spiceprefix=X mult=1}
 N 2760 -900 2760 -800 {lab=vdda}
 N 2760 -740 2760 -650 {lab=s2p}
 N 2740 -770 2720 -770 {lab=vss}
@@ -209,7 +209,7 @@ C {lab_wire.sym} 1200 -380 0 0 {name=l45 lab=yp}
 N 1000 -120 3070 -120 {lab=xp}
 C {lab_wire.sym} 2100 -120 0 0 {name=l46 lab=xp}
 
-C {sky130_fd_pr/res_high_po_2p85.sym} 3100 -120 3 1 {name=RS1 L=40 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 3100 -120 3 1 {name=RS1 L=42.6 model=res_high_po_2p85 spiceprefix=X mult=1}
 N 3100 -140 3100 -160 {lab=vss}
 C {lab_pin.sym} 3100 -160 0 0 {name=l47 lab=vss}
 T {RS, two 5 kOhm units,
@@ -218,7 +218,7 @@ N 3130 -120 3300 -120 {lab=tap}
 N 3300 -120 3470 -120 {lab=tap}
 N 3300 -120 3300 -30 {lab=tap}
 C {lab_wire.sym} 3300 -70 0 0 {name=l48 lab=tap}
-C {sky130_fd_pr/res_high_po_2p85.sym} 3500 -120 3 1 {name=RS2 L=40 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 3500 -120 3 1 {name=RS2 L=42.6 model=res_high_po_2p85 spiceprefix=X mult=1}
 N 3500 -140 3500 -160 {lab=vss}
 C {lab_pin.sym} 3500 -160 0 1 {name=l49 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3280 0 0 0 {name=MTC W=120 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -250,7 +250,7 @@ N 4060 -620 4060 -380 {lab=yn}
 N 4060 -380 5600 -380 {lab=yn}
 C {lab_wire.sym} 5400 -380 0 0 {name=l56 lab=yn}
 
-C {sky130_fd_pr/res_high_po_2p85.sym} 3840 -770 0 1 {name=R2N_1 L=40 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 3840 -770 0 1 {name=R2N_1 L=42.6 model=res_high_po_2p85 spiceprefix=X mult=1}
 N 3840 -900 3840 -800 {lab=vdda}
 N 3840 -740 3840 -650 {lab=s2n}
 N 3860 -770 3880 -770 {lab=vss}
@@ -274,7 +274,7 @@ N 3840 -470 3840 -120 {lab=xn}
 T {cascode matches its drain
 to the copies} 3700 -510 0 1 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po_2p85.sym} 4280 -770 0 1 {name=R3N[6:1] L=40 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 4280 -770 0 1 {name=R3N[6:1] L=42.6 model=res_high_po_2p85 spiceprefix=X mult=1}
 N 4280 -900 4280 -800 {lab=vdda}
 N 4280 -740 4280 -650 {lab=s3n}
 N 4300 -770 4320 -770 {lab=vss}
@@ -408,7 +408,7 @@ unit, 10 uA, W/L 80 for
 half the overdrive, stays
 saturated slow and hot} 6540 -650 0 1 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po_1p41.sym} 7080 -770 0 0 {name=R3FP[6:1] L=78.1 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 7080 -770 0 0 {name=R3FP[6:1] L=86 model=res_high_po_1p41 spiceprefix=X mult=1}
 N 7080 -900 7080 -800 {lab=vdda}
 N 7080 -740 7080 -650 {lab=s3fp}
 N 7060 -770 7040 -770 {lab=vss}
@@ -432,7 +432,7 @@ N 7080 -470 7080 -440 {lab=sumn}
 C {lab_pin.sym} 7080 -440 0 1 {name=l93 lab=sumn}
 T {copy cascode} 7160 -458 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po_1p41.sym} 7520 -770 0 0 {name=R2FP_1 L=78.1 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 7520 -770 0 0 {name=R2FP_1 L=86 model=res_high_po_1p41 spiceprefix=X mult=1}
 N 7520 -900 7520 -800 {lab=vdda}
 N 7520 -740 7520 -650 {lab=s2fp}
 N 7500 -770 7480 -770 {lab=vss}
@@ -512,7 +512,7 @@ C {lab_pin.sym} 7200 340 0 1 {name=l114 lab=vss,rtfp2__2,rtfp2__1}
 N 7180 280 7160 280 {lab=vss}
 C {lab_pin.sym} 7160 280 0 0 {name=l115 lab=vss}
 
-C {sky130_fd_pr/res_high_po_2p85.sym} 8100 -120 3 0 {name=RF[40:1] L=40 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 8100 -120 3 0 {name=RF[40:1] L=42.6 model=res_high_po_2p85 spiceprefix=X mult=1}
 N 8070 -120 8040 -120 {lab=rf[39:21],rfmid,rf[19:1],xfp}
 C {lab_pin.sym} 8040 -120 0 0 {name=l116 lab=rf[39:21],rfmid,rf[19:1],xfp}
 N 8130 -120 8160 -120 {lab=xfn,rf[39:21],rfmid,rf[19:1]}
@@ -535,7 +535,7 @@ N 8900 -620 8900 -380 {lab=yfn}
 N 8900 -380 10000 -380 {lab=yfn}
 C {lab_wire.sym} 9800 -380 0 0 {name=l120 lab=yfn}
 
-C {sky130_fd_pr/res_high_po_1p41.sym} 8680 -770 0 1 {name=R2FN_1 L=78.1 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 8680 -770 0 1 {name=R2FN_1 L=86 model=res_high_po_1p41 spiceprefix=X mult=1}
 N 8680 -900 8680 -800 {lab=vdda}
 N 8680 -740 8680 -650 {lab=s2fn}
 N 8700 -770 8720 -770 {lab=vss}
@@ -557,7 +557,7 @@ N 8680 -470 8680 -120 {lab=xfn}
 T {cascode matches its drain
 to the copies} 8540 -510 0 1 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po_1p41.sym} 9120 -770 0 1 {name=R3FN[6:1] L=78.1 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 9120 -770 0 1 {name=R3FN[6:1] L=86 model=res_high_po_1p41 spiceprefix=X mult=1}
 N 9120 -900 9120 -800 {lab=vdda}
 N 9120 -740 9120 -650 {lab=s3fn}
 N 9140 -770 9160 -770 {lab=vss}
