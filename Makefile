@@ -8,9 +8,9 @@ CONFIG := signoff/lepbridge.toml
 CELLS := lep_sf lep_core lep_omir lep_bias lep_dac lep_comp lep_ls
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl typ cal unit test layout model sta clean
+.PHONY: all netlists rtl typ cal crossings pictures unit test layout model sta clean
 
-all: netlists rtl
+all: netlists rtl build/layout/lep_core.gds
 
 -include mk/logic.mk
 
@@ -47,8 +47,28 @@ test: all unit logic
 	  signoff run $$config || exit 1; \
 	done
 
+# core cell layout, drawn by a Magic script, then its DRC, LVS and extraction
+layout: netlists build/layout/lep_core.gds
+	signoff run signoff/lep_core.toml --only drc,lvs,pex --out build/layout/checks
+
+build/layout/lep_core.gds: layout/lep_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
+	@test -s $@
+
+# each block's short benches at the crossings that the sign-off corners leave out,
+# kept out of CI; the figures go into the review table
+CROSSINGS := ff_hot_lowv,ff_cold_rhigh,sf_hot,fs_cold
+crossings: all
+	signoff sim crossings/lepbridge.toml ac stb noise trim comp cal headroom \
+	  --corner $(CROSSINGS) --out build/crossings
+
+# schematic pictures for the docs
+pictures:
+	bash doc/schematics.sh
+
 # parts not built yet; each stands on signoff/pending
-layout model sta:
+model sta:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

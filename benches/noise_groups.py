@@ -84,38 +84,59 @@ def core_groups(devices):
         return [(i, n) for i, k, n in mos if k == kind and (gate is None or n[1] in gate)
                 and (drains is None or n[0] in drains)]
 
+    # an extraction may give drain and source in either order, so each device's
+    # diffusions are a pair, and a follower's source is the one tied to its well
+    def other(nets, net):
+        return nets[2] if nets[0] == net else nets[0]
+
+    def followers(gates):
+        found = []
+        for i, n in of("n", gate=gates):
+            if n[3] not in (n[0], n[2]):
+                raise ValueError(f"lep_core: follower {i} has its well on {n[3]}")
+            found.append((i, n[3], other(n, n[3])))
+        return found
+
+    def touching(kind, nets, gate=None):
+        return [(i, n, n[0] if n[0] in nets else n[2]) for i, n in of(kind, gate=gate)
+                if n[0] in nets or n[2] in nets]
+
     groups = {}
-    x_in = {n[2] for i, n in of("n", gate={"sfp", "sfn"})}
-    x_fb = {n[2] for i, n in of("n", gate={"outp", "outn"})}
+    input_followers = followers({"sfp", "sfn"})
+    feedback_followers = followers({"outp", "outn"})
+    x_in = {source for _, source, _ in input_followers}
+    x_fb = {source for _, source, _ in feedback_followers}
     if len(x_in) != 2 or len(x_fb) != 2:
         raise ValueError("lep_core: followers not found by their gates")
-    y_all = {n[0] for i, n in of("n", gate={"sfp", "sfn", "outp", "outn"})}
-    for i, _ in of("n", gate={"sfp", "sfn"}):
+    y_all = {drain for _, _, drain in input_followers + feedback_followers}
+    for i, _, _ in input_followers:
         groups[i] = "input_followers"
+    for i, _, _ in feedback_followers:
+        groups[i] = "other"
 
     sources = {}
-    shunt_cascodes = of("p", gate={"ibp_core"}, drains=x_in | x_fb)
-    copy_cascodes = of("p", gate={"ibp_core"}, drains={"sump", "sumn"})
-    for i, n in shunt_cascodes:
-        groups[i] = "follower_sources_shunts_tails"
-    for i, n in copy_cascodes:
-        groups[i] = "copies"
-    for i, n in of("p", drains={n[2] for _, n in shunt_cascodes}):
-        groups[i] = "follower_sources_shunts_tails"
-        sources[n[2]] = groups[i]
-    for i, n in of("p", drains={n[2] for _, n in copy_cascodes}):
-        groups[i] = "copies"
-        sources[n[2]] = groups[i]
-    for i, n in of("p", drains=y_all):
-        if i not in groups:
-            groups[i] = "follower_sources_shunts_tails"
-            sources[n[2]] = groups[i]
-    tail_cascodes = of("n", drains=x_fb)
-    for i, n in tail_cascodes:
-        groups[i] = "follower_sources_shunts_tails"
-    for i, n in of("n", drains={n[2] for _, n in tail_cascodes}):
-        groups[i] = "follower_sources_shunts_tails"
-        sources[n[2]] = groups[i]
+
+    def hang(devices, group):
+        """Group the devices and note the far diffusion of each as a source net."""
+        far = set()
+        for i, n, near in devices:
+            if i not in groups:
+                groups[i] = group
+                far.add(other(n, near))
+                sources.setdefault(other(n, near), group)
+        return far
+
+    shunt_sources = hang(touching("p", x_in | x_fb, gate={"ibp_core"}), "follower_sources_shunts_tails")
+    copy_sources = hang(touching("p", {"sump", "sumn"}, gate={"ibp_core"}), "copies")
+    for net in shunt_sources | copy_sources:
+        del sources[net]
+    hang(touching("p", shunt_sources), "follower_sources_shunts_tails")
+    hang(touching("p", copy_sources), "copies")
+    hang(touching("p", y_all), "follower_sources_shunts_tails")
+    tails = hang(touching("n", x_fb), "follower_sources_shunts_tails")
+    for net in tails:
+        del sources[net]
+    hang(touching("n", tails), "follower_sources_shunts_tails")
 
     def only_resistors(net):
         return net not in CORE_PORTS and all(k == "r" for _, k, _ in at[net])

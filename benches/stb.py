@@ -47,7 +47,7 @@ def add_breaks(netlist, loops=LOOPS, cell="lep_core"):
     Devices are found by their terminal nets, so an extracted cell with renumbered
     and split devices is broken the same way: the follower is the NMOS whose gate
     is the loop's input, and every PMOS piece with its gate on the cascode bias and
-    its drain on that follower's source is a shunt cascode.
+    a diffusion on that follower's source is a shunt cascode.
     """
     lines = re.sub(r"\n\+", " ", netlist).splitlines()
     start = next((i for i, line in enumerate(lines)
@@ -60,11 +60,16 @@ def add_breaks(netlist, loops=LOOPS, cell="lep_core"):
     ground = lines[start].split()[-1]
     body = [(i, lines[i]) for i in range(start + 1, end)]
 
+    # an extraction may give drain and source in either order; the follower's
+    # source is the diffusion tied to its isolated p-well
     sources = {}
     for _, fields, kind in devices(body):
         for tag, gate in loops.items():
             if kind == "n" and fields[2].lower() == gate:
-                sources.setdefault(tag, set()).add(fields[3].lower())
+                drain, source, well = (word.lower() for word in (fields[1], fields[3], fields[4]))
+                if well not in (drain, source):
+                    raise ValueError(f"follower of loop {tag} has its well on {well}, not on a diffusion")
+                sources.setdefault(tag, set()).add(well)
     missing = sorted(set(loops) - set(sources))
     if missing:
         raise ValueError("no follower for loops " + ", ".join(missing))
@@ -75,11 +80,14 @@ def add_breaks(netlist, loops=LOOPS, cell="lep_core"):
 
     found = {}
     for i, fields, kind in devices(body):
+        if kind != "p" or fields[2].lower() != CASCODE_GATE:
+            continue
         for tag, source in sources.items():
-            if kind == "p" and fields[2].lower() == CASCODE_GATE and fields[1].lower() == source:
-                fields[1] = f"brk_{tag}"
-                lines[i] = " ".join(fields)
-                found[tag] = found.get(tag, 0) + 1
+            for k in (1, 3):
+                if fields[k].lower() == source:
+                    fields[k] = f"brk_{tag}"
+                    lines[i] = " ".join(fields)
+                    found[tag] = found.get(tag, 0) + 1
     missing = sorted(set(loops) - set(found))
     if missing:
         raise ValueError("no shunt cascode for loops " + ", ".join(missing))

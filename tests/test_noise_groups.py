@@ -106,6 +106,19 @@ class CoreGroups(unittest.TestCase):
             self.assertEqual(groups[new], EXPECTED[old], old)
         self.assertTrue(names)
 
+    def test_drain_and_source_in_either_order(self):
+        def swap(line):
+            fields = line.split()
+            if line.startswith("X") and "fet_" in line:
+                fields[1], fields[3] = fields[3], fields[1]
+            return " ".join(fields)
+        cells = "\n".join(swap(line) for line in CELLS.splitlines()) + "\n"
+        self.assertEqual(noise_groups.core_groups(noise_groups.core_devices(cells)), EXPECTED)
+
+    def test_follower_with_its_well_elsewhere_fails(self):
+        with self.assertRaises(ValueError):
+            noise_groups.core_groups(noise_groups.core_devices(CELLS.replace("sfp xp xp", "sfp xp vss")))
+
     def test_missing_follower_fails(self):
         with self.assertRaises(ValueError):
             noise_groups.core_groups(noise_groups.core_devices(CELLS.replace(" sfn xn xn", " gx xn xn")))

@@ -22,10 +22,10 @@ R1 a vss 1k
 XM2CP xp ibp_core cp vdda sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40
 + nf=2
 X12 xfp ibp_core cfp vdda sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20
-X13 xfp ibp_core cfp vdda sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20
+X13 cfp ibp_core xfp vdda sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20
 X14 cp y s2 vdda sky130_fd_pr__pfet_g5v0d10v5 L=4 W=400
 XM1P y sfp xp xp sky130_fd_pr__nfet_g5v0d10v5 L=10 W=1000
-X9 yf outp xfp xfp sky130_fd_pr__nfet_g5v0d10v5 L=4 W=40
+X9 xfp outp yf xfp sky130_fd_pr__nfet_g5v0d10v5 L=4 W=40
 .ends
 """
 TWO = {"p": "sfp", "fp": "outp"}
@@ -36,9 +36,10 @@ class AddBreaks(unittest.TestCase):
     def test_known_answer(self):
         out = stb.add_breaks(CORE, TWO)
         self.assertIn("XM2CP brk_p ibp_core cp vdda sky130_fd_pr__pfet_g5v0d10v5 L=1 W=40 nf=2", out)
-        # an extracted cascode in two pieces has both broken
+        # an extracted cascode in two pieces, one with drain and source swapped,
+        # has both broken; the swapped follower is still found by its well
         self.assertIn("X12 brk_fp ibp_core cfp vdda", out)
-        self.assertIn("X13 brk_fp ibp_core cfp vdda", out)
+        self.assertIn("X13 cfp ibp_core brk_fp vdda", out)
         self.assertIn("Lbrk_p brk_p xp 1e6", out)
         self.assertIn("Cbrk_fp brk_fp ret_fp 1", out)
         self.assertIn("Vret_p ret_p vss dc 0", out)
@@ -61,7 +62,11 @@ class AddBreaks(unittest.TestCase):
 
     def test_follower_split_over_two_sources_fails(self):
         with self.assertRaises(ValueError):
-            stb.add_breaks(CORE.replace("X9 yf", "X98 y sfp xq xq sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1\nX9 yf"), TWO)
+            stb.add_breaks(CORE.replace("X9 xfp", "X98 y sfp xq xq sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1\nX9 xfp"), TWO)
+
+    def test_follower_with_its_well_elsewhere_fails(self):
+        with self.assertRaises(ValueError):
+            stb.add_breaks(CORE.replace("XM1P y sfp xp xp", "XM1P y sfp xp vss"), TWO)
 
     def test_missing_cell_fails(self):
         with self.assertRaises(ValueError):
@@ -72,7 +77,7 @@ TOY = """* toy follower loop with a known return ratio
 .param ac_p=1
 * stand-ins: the follower raises its drain with its source, the cascode is a wire
 .subckt sky130_fd_pr__nfet_g5v0d10v5 d g s b
-G0 b d s b {gm1}
+G0 0 d s 0 {gm1}
 .ends
 .subckt sky130_fd_pr__pfet_g5v0d10v5 d g s b
 V0 s d 0
@@ -80,7 +85,7 @@ V0 s d 0
 .subckt lep_core xp vss
 Rx xp vss {rx}
 Cx xp vss {cx}
-XM1P y sfp xp vss sky130_fd_pr__nfet_g5v0d10v5
+XM1P y sfp xp xp sky130_fd_pr__nfet_g5v0d10v5
 Ry y vss {ry}
 Cy y vss {cy}
 G2 c vss y vss {gm2}

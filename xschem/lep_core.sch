@@ -98,16 +98,6 @@ T {input follower,
 20 uA, 14000 um2
 for flicker, long
 channel for CMRR} 1160 -295 0 0 0.2 0.2 {}
-C {capa.sym} 1340 -320 0 0 {name=CYP m=1 value=20f}
-N 1340 -380 1340 -350 {lab=yp}
-N 1340 -290 1340 -270 {lab=vss}
-C {lab_pin.sym} 1340 -270 0 1 {name=l21 lab=vss}
-T {wire load estimate} 1390 -282 0 0 0.2 0.2 {}
-C {capa.sym} 1340 -60 0 0 {name=CWP m=1 value=2p}
-N 1340 -120 1340 -90 {lab=xp}
-N 1340 -30 1340 -10 {lab=vdda}
-C {lab_pin.sym} 1340 -10 0 1 {name=l22 lab=vdda}
-T {p-well to deep n-well estimate} 1420 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 -320 0 0 {name=CCP W=84 L=84 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 1660 -380 1660 -350 {lab=yp}
 N 1660 -290 1660 -270 {lab=vdda}
@@ -342,16 +332,6 @@ T {14 pF sets the follower loop
 crossover under the pole of
 the 14000 um2 follower
 at its source} 4800 -340 0 1 0.2 0.2 {}
-C {capa.sym} 5260 -320 0 1 {name=CYN m=1 value=20f}
-N 5260 -380 5260 -350 {lab=yn}
-N 5260 -290 5260 -270 {lab=vss}
-C {lab_pin.sym} 5260 -270 0 0 {name=l79 lab=vss}
-T {wire load estimate} 5210 -282 0 1 0.2 0.2 {}
-C {capa.sym} 5260 -60 0 1 {name=CWN m=1 value=2p}
-N 5260 -120 5260 -90 {lab=xn}
-N 5260 -30 5260 -10 {lab=vdda}
-C {lab_pin.sym} 5260 -10 0 0 {name=l80 lab=vdda}
-T {p-well to deep n-well estimate} 5180 -70 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5620 -250 0 1 {name=M1N W=1000 L=14 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 5640 -250 5700 -250 {lab=sfn}
 N 5600 -380 5600 -280 {lab=yn}
@@ -376,16 +356,6 @@ N 6200 -190 6230 -190 {lab=xfp}
 T {feedback follower,
 noise refers
 through RS/RF} 6360 -290 0 0 0.2 0.2 {}
-C {capa.sym} 6540 -320 0 0 {name=CYFP m=1 value=20f}
-N 6540 -380 6540 -350 {lab=yfp}
-N 6540 -290 6540 -270 {lab=vss}
-C {lab_pin.sym} 6540 -270 0 1 {name=l81 lab=vss}
-T {wire load estimate} 6590 -282 0 0 0.2 0.2 {}
-C {capa.sym} 6340 -60 0 0 {name=CWFP m=1 value=0.1p}
-N 6340 -120 6340 -90 {lab=xfp}
-N 6340 -30 6340 -10 {lab=vdda}
-C {lab_pin.sym} 6340 -10 0 1 {name=l82 lab=vdda}
-T {p-well to deep n-well estimate} 6400 -70 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po_0p35.sym} 6640 -770 0 0 {name=RIBFP1[3:1] L=19.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 6640 -800 6640 -830 {lab=ribfp1__2,ribfp1__1,vdda}
@@ -522,10 +492,6 @@ C {lab_pin.sym} 8100 -80 0 1 {name=l118 lab=vss}
 T {RF, forty 5 kOhm units,
 centre tap at unit 20, 2.85 um
 wide for the RF/RS ratio} 8020 -230 0 0 0.2 0.2 {}
-C {capa.sym} 8100 100 0 0 {name=CMID m=1 value=10f}
-N 8000 70 8100 70 {lab=rfmid}
-N 8100 130 8100 440 {lab=vss}
-T {wire load estimate} 8170 90 0 0 0.2 0.2 {}
 
 N 8680 -120 10000 -120 {lab=xfn}
 C {lab_wire.sym} 8850 -120 0 0 {name=l119 lab=xfn}
@@ -602,16 +568,6 @@ unit, 10 uA, W/L 80 for
 half the overdrive, stays
 saturated slow and hot} 9660 -650 0 0 0.2 0.2 {}
 
-C {capa.sym} 9660 -320 0 1 {name=CYFN m=1 value=20f}
-N 9660 -380 9660 -350 {lab=yfn}
-N 9660 -290 9660 -270 {lab=vss}
-C {lab_pin.sym} 9660 -270 0 0 {name=l136 lab=vss}
-T {wire load estimate} 9610 -282 0 1 0.2 0.2 {}
-C {capa.sym} 9860 -60 0 1 {name=CWFN m=1 value=0.1p}
-N 9860 -120 9860 -90 {lab=xfn}
-N 9860 -30 9860 -10 {lab=vdda}
-C {lab_pin.sym} 9860 -10 0 0 {name=l137 lab=vdda}
-T {p-well to deep n-well estimate} 9800 -70 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 10020 -250 0 1 {name=M1FN W=40 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 10040 -250 10100 -250 {lab=outn}
 N 10000 -380 10000 -280 {lab=yfn}
@@ -674,13 +630,3 @@ C {lab_pin.sym} 9000 340 0 0 {name=l152 lab=vss,rtfn2__2,rtfn2__1}
 N 9020 280 9040 280 {lab=vss}
 C {lab_pin.sym} 9040 280 0 1 {name=l153 lab=vss}
 
-C {capa.sym} 10400 -530 0 0 {name=CSP m=1 value=30f}
-N 10400 -560 10500 -560 {lab=sump}
-N 10400 -500 10400 -480 {lab=vss}
-C {lab_pin.sym} 10400 -480 0 1 {name=l154 lab=vss}
-T {wire load estimate} 10380 -545 0 1 0.2 0.2 {}
-C {capa.sym} 10400 -330 0 0 {name=CSN m=1 value=30f}
-N 10400 -360 10500 -360 {lab=sumn}
-N 10400 -300 10400 -280 {lab=vss}
-C {lab_pin.sym} 10400 -280 0 1 {name=l155 lab=vss}
-T {wire load estimate} 10380 -345 0 1 0.2 0.2 {}
