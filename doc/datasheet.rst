@@ -65,53 +65,79 @@ Pins
 Characteristics
 ---------------
 
-All figures are from run S3 of the README (signoff run of
-signoff/lepbridge.toml on the schematics with estimated wire loads), worst over
-tt, ss_cold, ss_hot and ff_hot, both ends of the common-mode range, and ten
-mismatch samples where the row has them. None is from an extracted layout.
+All figures are from run S6 of the README (`signoff run
+signoff/lepbridge.toml` on commit 67477ca), worst over the five corners tt,
+ss_cold, ss_hot, ss_hot_rlow and ff_hot, both ends of the common-mode range,
+and ten mismatch samples where the row has them. lep_core is its extraction
+from the drawn layout (capacitance only) in every bench that contains it; the
+other blocks are schematics with estimated wire loads. The comparator figure is
+from its own bench, which has no lep_core.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Limit
-     - Worst in S3
+     - Worst in S6
    * - Closed-loop gain, 10 Hz to 10 kHz
      - 25.6 to 26.4 dB
-     - 25.809 to 25.972 dB
+     - 25.914 to 25.988 dB
+   * - Gain of a step after calibration, ten samples
+     - 25.6 to 26.4 dB
+     - 25.917 to 26.011 dB, standard deviation 0.023 dB
    * - Input offset after calibration
      - 0.5 mV
-     - 0.178 mV
+     - 0.164 mV
    * - Input offset before calibration (reported only)
      -
-     - 6.6 mV largest
+     - 4.0 mV largest
    * - Calibration time after reset release
      - 200 µs
      - 170.04 µs
    * - Output common mode settled after the supply ramp
      - 40 µs
-     - 1.98 µs
+     - 0.43 µs
    * - CMRR at 50 Hz after calibration
      - 80 dB
-     - 85.2 dB
+     - 96.5 dB
    * - Input noise at 1 kHz
      - 40 nV/√Hz
-     - 37.2 nV/√Hz
+     - 35.3 nV/√Hz
    * - Input noise, 0.1 Hz to 1 kHz (stretch, estimate from .noise)
      - 2 µVrms
-     - 1.89 µVrms
+     - 1.66 µVrms
    * - Phase margin, differential / common-mode / follower loops, 20 pF
      - 55°
-     - 86.6° / 78.1° / 67.7°
+     - 80.5° / 79.8° / 72.3°
+   * - Differential loop gain at 10 Hz (the project's own bound)
+     - 43 dB
+     - 58.5 dB
+   * - Least VDS - VDSAT in the signal path, outputs at rest and ±0.5 V (the project's own bound)
+     - 50 mV
+     - 65.6 mV
    * - 5 V supply current at typical
      - 1.2 mA
-     - 0.598 mA
-   * - Comparator offset
+     - 0.61 mA
+   * - Comparator offset (schematic)
      - 5 mV (2 mV held by the project)
-     - 0.768 mV
+     - 0.834 mV
    * - Trim range at the input, lesser direction
      - 16 mV
-     - 18.2 mV
+     - 17.64 mV
+
+The drawn core alone (signoff/lep_core.toml, commit 67477ca) has zero DRC
+errors, matches its schematic, and gives an input-to-feedback transconductance
+ratio of 26.007 to 26.018 dB with its summing nodes held. It measures
+1382 × 436 µm.
+
+.. image:: layout_lep_core.png
+   :width: 100%
+
+The schematics of every block are in doc/sch_*.png, for example the output
+mirrors and their common-mode loop:
+
+.. image:: sch_lep_omir.png
+   :width: 100%
 
 Changes from the ECG original
 -----------------------------
@@ -130,9 +156,10 @@ followers ahead of the input pairs. We changed four things.
   stays far below RS. The NMOS followers sit in isolated p-wells tied to their
   sources, so their body effect does not scale the gain or move it with the
   common mode.
-* A bridge band in place of 0.1 to 200 Hz. The closed-loop bandwidth is 91 to
-  116 kHz over the corners in S3, so the gain holds to 10 kHz. RS and RF are 10 kΩ and 200 kΩ
+* A bridge band in place of 0.1 to 200 Hz. The closed-loop bandwidth is
+  95 to 126 kHz over the corners in S6, so the gain holds to 10 kHz (25.914 dB
+  worst from 10 Hz to 10 kHz in S6). RS and RF are 10 kΩ and 200 kΩ
   from 5 kΩ units, which keeps their thermal noise inside the 40 nV/√Hz budget.
-* An offset trim. SKY130 mismatch leaves millivolts at the input (up to 6.6 mV
-  in S3's samples), so a 7-bit current DAC at the summing nodes and a
+* An offset trim. SKY130 mismatch leaves millivolts at the input (up to 4.0 mV
+  in S6's samples), so a 7-bit current DAC at the summing nodes and a
   comparator on the outputs trim it at start-up.

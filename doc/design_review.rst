@@ -4,11 +4,16 @@ Design review
 The plan was reviewed before design work by reading it against the
 specification, in three passes (ordinary operation, limits and mode changes, the
 budgets), and a second time by reading the plan and the specification again.
-Nothing was simulated in either review. The table keeps every
-fault that was shown with a concrete case (R1 to R7 from the first review, C1
-from the second), what was done about it, and the run
-that covers it. Figures quoted here name their run. A case whose run is not in
-place yet says so and stands on the pending list (signoff/pending).
+Nothing was simulated in either review. The first whole circuit was then
+reviewed from its netlists, waveforms and extra runs at corners outside the
+sign-off set (V1 to V6), and the next two steps of the plan were read against
+the limits and the landed runs by arithmetic (N1 to N4, of which N2 belongs to
+the model). The table keeps every fault that was shown with a concrete case,
+what was done about it, and the run that covers it. Figures quoted here name
+their run. S6 is `signoff run signoff/lepbridge.toml` on commit 67477ca with
+lep_core extracted from its layout and every other block from its schematic;
+X1 is the crossing run of the same design (`make crossings`). A case whose run
+is not in place yet says so and stands on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +102,117 @@ place yet says so and stands on the pending list (signoff/pending).
      - tests/logic (make logic): a release at the edge with cal rising there,
        and one with cal missing the edge while the other flops leave reset,
        both giving the right code. The cal bench releases rst_n between edges.
+   * - V1
+     - Slow transistors at 4.5 V and 125 °C with low poly resistance and
+       capacitance were never run. The step gain after calibration there was
+       25.638 dB in the worst of ten samples.
+     - risks function, gain_low
+     - The locked corners gained ss_hot_rlow, which every row that names its
+       corners, make cal and the project's rows now run. The fixes of V2 and V3
+       gave it margin.
+     - Every row at ss_hot_rlow. In S6: gain_low 25.93 dB, step gain 25.917 to
+       25.981 dB over ten samples, loop gain 60.9 dB, headroom 97 mV.
+   * - V2
+     - Diode loads, quarter mirrors, pull-ups and CMFB tails of lep_omir and the
+       PMOS follower sources of lep_sf out of saturation (down to -265 mV at
+       ss_hot_rlow), and the differential loop gain falling from 54.7 to
+       33.6 dB. Cascode gates came from fixed poly drops and the mirrors ran at
+       0.6 V of overdrive.
+     - risks gain_low, function, cmrr
+     - Cascode gates of lep_omir from low W/L diodes stacked on a resistor of
+       the same drop as the devices they bias, so they track VGS and overdrive.
+       Diode loads, mirrors and pull-ups at about 0.2 V of overdrive, follower
+       sources and their references at four times the W/L, 0.4 V between the
+       PMOS source reference and its cascode gate. Degeneration kept where it
+       sets the noise.
+     - The headroom bench at every corner, both common-mode ends, at rest and
+       at 0.5 V each way per output side, with the project's rows
+       headroom_design (at least 50 mV) and loop_gain_design (at least 43 dB).
+       In S6 the least margin is 65.6 mV (ss_cold, CMFB tail MAT2) and the
+       least loop gain 58.5 dB (ss_hot).
+   * - V3
+     - The step gain after calibration spread with a standard deviation of
+       0.08 to 0.10 dB over ten samples, three times the budget.
+     - risks function
+     - Ten-sample ac runs with the mismatch of one group at a time found RS and
+       RF (0.029 dB), the feedback-cell shunt-to-copy ratio (0.026 dB) and the
+       input-cell ratio (0.019 dB), all from narrow degeneration poly. RS, RF
+       and the input-cell degeneration are now 2.85 µm wide units and the
+       feedback-cell degeneration 1.41 µm wide, with four times the area for
+       the feedback shunts and copies (design notes, "Gain spread from narrow
+       poly").
+     - Row function at every corner over ten samples. In S6 the standard
+       deviation of the step gain is 0.022 to 0.023 dB at each corner, and the
+       worst samples are 25.917 and 26.011 dB, 0.32 and 0.39 dB inside the
+       limits.
+   * - V4
+     - Every schematic was a generator's output with a label on every pin and
+       no wire.
+     - style
+     - All seven leaf cells drawn by hand in xschem with wires, supplies at the
+       top and ground at the bottom, unit strings as instance arrays, and the
+       reason for each size beside the device. The typing scripts and their
+       test are gone.
+     - The redrawn netlists matched those of commit 9873ef6 in device counts
+       with every parameter and in netgen's comparison (design notes,
+       "Redrawn schematics"). doc/schematics.sh exports the pictures
+       (doc/sch_*.png).
+   * - V5
+     - Noise at 1 kHz was 37.2 nV/rtHz at ss_hot, a margin of 7%, with half
+       the supply budget unused.
+     - margin
+     - PMOS followers of twice the area for their flicker noise, input switches
+       of half the resistance, output mirror and diode devices with four to
+       eight times the area. Raising the input follower current to 30 µA gained
+       0.1 nV/rtHz, because the extra current units add noise of their own, and
+       was dropped (design notes). The aim of 34 nV/rtHz was not reached.
+     - Row noise_1k with the group table at every corner. In S6: 35.31 nV/rtHz
+       at ss_hot, 12% inside the limit, with RS at the specification's
+       10 kOhm. Groups at ss_hot in nV/rtHz: follower sources, shunts and tails
+       19.0, input followers 18.5, RS 16.3, PMOS followers 10.7, output mirrors
+       and CMFB 8.2, other 5.6, copies 5.2, RF 3.7, input switches 3.5, diode
+       loads 2.5, DAC 1.6. Supply current 0.61 mA at tt.
+   * - V6
+     - lep_sf had a port (cal_hv_b) that nothing used. The comparator's output
+       on DVDD swung from -0.29 V to 1.99 V at its decisions. vcm floats while
+       cal is low.
+     - minor
+     - The port is removed. The swing beyond the rails comes from the
+       gate-drain capacitance of the thick-oxide output inverter (MO1 4/0.5,
+       MO2 1/0.5), whose gate q_b moves by 5 V in a few nanoseconds, into the
+       few femtofarads at dec. The drain junctions clamp it near -0.3 V and
+       the kit buffer after it restores the level, so it is left as it is. This
+       path was found by reading the netlist, not by a separate run. vcm
+       floating with cal low is as planned (its shunt switches are off).
+     - The netlists of this landing, and the cal bench through the kit buffer
+       (row offset_trimmed, 0.164 mV worst in S6).
+   * - N1
+     - Once lep_core is extracted its devices are renumbered, so a bench that
+       names core devices fails or loses its groups.
+     - blocks pm_differential, pm_common_mode, pm_local
+     - The stb bench finds the followers by their gates (sfp, sfn, outp, outn)
+       and their sources by their wells, and breaks every piece of PMOS on
+       ibp_core with a diffusion on a follower source, in either drain-source
+       order. The noise grouping classifies core devices by the same nets, and
+       the headroom bench takes every MOS of a block by its model.
+     - `signoff extract` and `signoff sim signoff/lepbridge.toml stb --corner
+       tt` on the extracted core (pm_local 73.95°), then every row of S6 on the
+       extracted core. Unit tests give renumbered and swapped netlists.
+   * - N3
+     - The feedback-tail cascodes sat at -0.13 V of margin at ss_hot with the
+       outputs 0.5 V down, and shared their gate with the input-tail cascode.
+     - risks headroom and loop gain
+     - The tail devices and their reference run at a quarter of the overdrive
+       at the same area, which lowers nb and the shared cascode gate. A gate of
+       their own was tried first and brought a notch into the feedback
+       follower loop (design notes).
+     - The headroom bench drives both polarities at both common-mode ends. In
+       S6 the feedback-tail cascode keeps 95.6 mV at ss_hot at -0.5 V.
+   * - N4
+     - Fast and hot at low supply, and the comparator and trim benches, were not
+       in the planned crossing runs.
+     - minor, blocks closing the corners
+     - crossings/lepbridge.toml adds ff 4.5 V 125 °C, ff 5.5 V -40 °C with
+       high resistance, sf 4.5 V 125 °C and fs 4.5 V -40 °C, each with dvdd at
+       its corner's end, outside CI.
+     - X1: CROSSINGS_RESULT

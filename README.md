@@ -42,76 +42,99 @@ built from 5 kΩ res_high_po units.
 | lepbridge | spice/lepbridge.spice | lep_afe with the calibration logic in d_cosim and its kit buffers |
 | lep_cal | rtl/lep_cal.sv | successive-approximation calibration search |
 
-The schematics are typed out by the scripts in xschem/gen (sch.py from the
-device lists `*.dev`, dac_bias.py and ls.py), and tests/test_schematics.py checks
-that the committed schematics are exactly their output. The netlists are built
-from the schematics by `make netlists` with the kit's xschemrc and are not
-committed.
+Each leaf cell is an xschem schematic drawn by hand, with the reason for each
+size beside the device; doc/sch_*.png are their pictures (`make pictures`). The
+netlists are built from the schematics by `make netlists` with the kit's
+xschemrc and are not committed. lep_core is also drawn, by the Magic script
+layout/lep_core.tcl (`make layout`): both V-to-I stacks side by side with the
+followers, shunts and copies of each pair in common centroid, each NMOS follower
+in its own p-well over deep n-well tied to its source, and one array of forty-two
+5 kΩ units with RS in the centre, RF around it and a dummy at each end
+(doc/layout_lep_core.png). Every bench simulates its extraction.
 
 ## Results
 
-Every figure below comes from run **S3**: `signoff run signoff/lepbridge.toml`
-on commit be4b798, with every block simulated from its schematic netlist
-(estimated wire loads, no extraction). Rows with samples hold over ten
-fixed-seed mismatch runs at each corner. No figure comes from a model or an
-extracted layout yet.
+Every figure below comes from run **S6**: `signoff run signoff/lepbridge.toml`
+on commit 67477ca, with lep_core extracted from its layout (capacitance only)
+and every other block simulated from its schematic netlist with estimated wire
+loads. Rows with samples hold over ten fixed-seed mismatch runs at each of the
+five corners (tt, ss_cold, ss_hot, ss_hot_rlow, ff_hot), and rows with a
+common-mode shift at both ends of the bridge range. No figure comes from a model.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| gain_low, closed-loop gain 10 Hz to 10 kHz | ≥ 25.6 dB | 25.809 dB | ss_hot, cm -0.25 V | schematic |
-| gain_high | ≤ 26.4 dB | 25.972 dB | tt, cm -0.25 V | schematic |
-| offset_trimmed, after calibration | ≤ 0.5 mV | 0.178 mV | ff_hot, sample 9 | schematic |
-| offset_untrimmed (reported only) | | 6.55 mV largest | | schematic |
-| cal_time | ≤ 200 µs | 170.04 µs | ss_cold | schematic |
-| startup | ≤ 40 µs | 1.98 µs | ss_cold | schematic |
-| function, step gain after calibration | 25.6 to 26.4 dB | 25.726 to 26.121 dB | ss_hot (lowest) | schematic |
-| cmrr at 50 Hz after calibration | ≥ 80 dB | 85.2 dB | ss_cold, cm +0.25 V | schematic |
-| noise_1k | ≤ 40 nV/√Hz | 37.2 nV/√Hz | ss_hot | schematic, .noise |
-| noise_integrated, 0.1 Hz to 1 kHz (stretch) | ≤ 2 µVrms | 1.89 µVrms | ss_hot | schematic, .noise estimate |
-| pm_differential | ≥ 55° | 86.6° | ff_hot | schematic |
-| pm_common_mode | ≥ 55° | 78.1° | ff_hot | schematic |
-| pm_local, four follower loops | ≥ 55° | 67.7° | ff_hot | schematic |
-| supply_current | ≤ 1.2 mA | 0.598 mA | tt | schematic |
-| typical_run, 1 kHz gain | 25.6 to 26.4 dB | 25.97 dB | tt | schematic |
-| comparator_offset | ≤ 5 mV | 0.768 mV | ss_hot | schematic |
-| comparator_offset_design (the project's own bound) | ≤ 2 mV | 0.768 mV | ss_hot | schematic |
-| trim_span | ≥ 16 mV | 18.2 mV | ff_hot | schematic |
+| gain_low, closed-loop gain 10 Hz to 10 kHz | ≥ 25.6 dB | 25.914 dB | ss_hot, cm -0.25 V | extracted core |
+| gain_high | ≤ 26.4 dB | 25.988 dB | ss_cold, cm -0.25 V | extracted core |
+| offset_trimmed, after calibration | ≤ 0.5 mV | 0.164 mV | ss_hot_rlow, sample 4 | extracted core |
+| offset_untrimmed (reported only) | | 4.0 mV largest | ss_hot | extracted core |
+| cal_time | ≤ 200 µs | 170.04 µs | ss_cold | extracted core |
+| startup | ≤ 40 µs | 0.43 µs | ss_cold | extracted core |
+| function, step gain after calibration | 25.6 to 26.4 dB | 25.917 to 26.011 dB | ss_hot (lowest), ss_cold (highest) | extracted core |
+| cmrr at 50 Hz after calibration | ≥ 80 dB | 96.5 dB | ss_cold, cm +0.25 V | extracted core |
+| noise_1k | ≤ 40 nV/√Hz | 35.3 nV/√Hz | ss_hot | extracted core, .noise |
+| noise_integrated, 0.1 Hz to 1 kHz (stretch) | ≤ 2 µVrms | 1.66 µVrms | ss_hot | extracted core, .noise estimate |
+| pm_differential | ≥ 55° | 80.5° | ss_hot_rlow | extracted core |
+| pm_common_mode | ≥ 55° | 79.8° | tt | extracted core |
+| pm_local, four follower loops | ≥ 55° | 72.3° | ff_hot | extracted core |
+| supply_current | ≤ 1.2 mA | 0.61 mA | tt | extracted core |
+| typical_run, 1 kHz gain | 25.6 to 26.4 dB | 25.98 dB | tt | extracted core |
+| comparator_offset | ≤ 5 mV | 0.834 mV | ss_hot_rlow | schematic |
+| comparator_offset_design (the project's own bound) | ≤ 2 mV | 0.834 mV | ss_hot_rlow | schematic |
+| trim_span | ≥ 16 mV | 17.64 mV | ss_hot_rlow | extracted core |
+| headroom_design, least VDS - VDSAT (the project's own bound) | ≥ 50 mV | 65.6 mV | ss_cold (CMFB tail) | extracted core |
+| loop_gain_design, differential loop gain (the project's own bound) | ≥ 43 dB | 58.5 dB | ss_hot | extracted core |
 | model_gain, model_sndr | | not measured | | the model is not built |
 | logic_bench, logic_reset | | not measured | | the logic command bench is not built |
 | flow_setup, flow_hold, flow_violations | | not measured | | the flow is not built |
 
-The noise bench prints each budget group beside the total. At ss_hot in S3 the
-largest groups are the follower sources, shunts and feedback tails
-(19.4 nV/√Hz), the input followers (18.5), RS (16.2), the PMOS followers (13.5)
-and the output mirrors with the CMFB sources (9.9).
+"Extracted core" means that lep_core is its extraction and the other blocks are
+schematics; signoff's own table calls such a mixed run "on the schematic",
+because not every block is drawn. The comparator bench simulates lep_comp, lep_ls
+and lep_bias alone. The standard deviation of the step gain over the ten samples
+is 0.022 to 0.023 dB at each corner. The noise bench prints each budget group
+beside the total; at ss_hot in S6 the largest are the follower sources, shunts
+and feedback tails (19.0 nV/√Hz), the input followers (18.5), RS (16.3) and the
+PMOS followers (10.7).
 
-Every row not met and every part not built yet stands in signoff/pending with
-its reason. The model, the logic command bench, the flow, the drawn lep_core
-and the four planted faults are not built yet.
+signoff/lep_core.toml signs off the drawn core alone: zero DRC errors in Magic
+and KLayout, an LVS match, extraction, and the row core_gain (the ratio of the
+input-cell to the feedback-cell transconductance with the summing nodes held,
+26.007 to 26.018 dB at tt, ss_hot and ff_cold against 25.6 to 26.4 dB). Its
+last run on commit 67477ca ended SIGNOFF PASS. The core is 1382 × 436 µm.
 
-### CPU time at tt
+Two planted faults are caught in CI: a CMFB degeneration string wired in
+parallel in lep_omir (row pm_common_mode, signoff/lepbridge.toml) and an input
+follower drawn without its isolated well (LVS, signoff/lep_core.toml). Every row
+not met and every part not built yet stands in signoff/pending with its reason.
+The model, the logic command bench, the flow and their two planted faults are
+not built yet.
 
-One run of each bench at tt, from `signoff sim signoff/lepbridge.toml BENCH
---corner tt` on commit 5f7558b, the design one step before S3 (user CPU seconds including signoff's own work,
-one thread per ngspice run; comp, cmrr and cal without mismatch).
+### CPU time
 
-| Bench | What it runs | CPU s |
-|---|---|---|
-| ac | .ac of lep_afe through 2.5 kΩ arms into 20 pF, gain against common mode | 15.0 for its two runs (cm_shift -0.25 and +0.25) |
-| stb | differential, common-mode and four follower loop gains | 22.6 for its two runs |
-| noise | .noise by group, 0.1 Hz to 1 kHz | 4.7 |
-| trim | codes 0, 64 and 127 with the inputs on vcm | 8.3 |
-| comp | comparator trip point by a 14-step binary search | 6.3 |
-| cmrr | trim search by alterparam, then .ac at 50 Hz | 13.9 |
-| cal | power-up and calibration of lepbridge with lep_cal in d_cosim | 37.4 |
-| typ | cal run followed by one period of 1 kHz and the supply current | 63.9 |
+Run time of each bench in S6, summed over its runs (one thread per ngspice run,
+wall seconds of each run from its files):
 
-S3 took 6 min 32 s of wall time on 8 cores (49 CPU minutes). The CI wall time of
-each landing is recorded below, as measured in a fresh clone on this machine (8 cores).
+| Bench | What it runs | Runs | s |
+|---|---|---|---|
+| ac | .ac of lep_afe through 2.5 kΩ arms into 20 pF, gain against common mode | 10 | 129 |
+| stb | differential, common-mode and four follower loop gains | 10 | 225 |
+| headroom | VDS - VDSAT of every signal-path device at rest and at ±0.5 V per side | 10 | 116 |
+| noise | .noise by group, 0.1 Hz to 1 kHz | 5 | 34 |
+| trim | codes 0, 64 and 127 with the inputs on vcm | 5 | 92 |
+| comp | comparator trip point by a 14-step binary search | 50 | 259 |
+| cmrr | trim search by alterparam, then .ac at 50 Hz | 100 | 3,419 |
+| cal | power-up and calibration of lepbridge with lep_cal in d_cosim | 50 | 4,665 |
+| typ | cal run followed by one period of 1 kHz and the supply current | 1 | 152 |
+
+S6 took 24 min 2 s of wall time with seven cores (154 CPU minutes). The
+extracted core triples the run time of the cal and cmrr benches against the
+schematic. The CI wall time of each landing is recorded below, as measured in a
+fresh clone on this machine (8 cores).
 
 | Landing | .ci/run wall time |
 |---|---|
 | d52eaba, `bash .ci/run` in a fresh clone with an empty HOME, before landing | 6 min 39 s |
+| CI_LANDING | CI_TIME |
 
 ## Use
 
@@ -124,12 +147,17 @@ Two commands do all the set-up on a fresh machine and run the work:
 at tt. `make test` builds everything from source, runs the project's own tests
 (`make unit` and `make logic`), then runs `signoff run` whole on each
 configuration in signoff/. Other targets are `make cal` (calibration at every
-corner over ten mismatch runs), `make netlists`, `make rtl` and `make logic`.
-`make layout`, `make model` and `make sta` are not built yet and fail with a
-note.
+corner over ten mismatch runs), `make layout` (the core drawn in Magic, then its
+DRC, LVS and extraction), `make crossings` (each block's short benches at the
+four crossings that the sign-off corners leave out, from
+crossings/lepbridge.toml, never run by CI), `make pictures` (the schematic
+pictures, which need rsvg-convert from Debian's librsvg2-bin), `make netlists`,
+`make rtl` and `make logic`. `make model` and `make sta` are not built yet and
+fail with a note.
 
 The project needs `signoff`, the sign-off command installed on this machine, and
-the kit and tools under PDK_ROOT: xschem, ngspice, Icarus Verilog and Python 3.
+the kit and tools under PDK_ROOT: xschem, ngspice, Magic, netgen, KLayout,
+Icarus Verilog and Python 3.
 signoff is not part of this repository. Its last line decides: only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that every check that failed stands on
 signoff/pending.
@@ -138,10 +166,12 @@ signoff/pending.
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells, and the typing scripts in xschem/gen |
+| xschem/ | leaf cells, drawn by hand |
+| layout/ | the Magic script that draws lep_core |
 | spice/ | lep_afe and lepbridge, written by hand |
 | rtl/ | lep_cal and its d_cosim wrapper |
-| benches/ | one ngspice deck per bench, the stb command bench and the noise grouping |
-| tests/ | tests of the project's measurement code, schematic checks and the logic testbench |
-| signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
-| doc/ | design review table, design notes and datasheet |
+| benches/ | one ngspice deck per bench, the stb and headroom command benches and the noise grouping |
+| tests/ | tests of the project's measurement code, the planted faults (tests/faults) and the logic testbench |
+| signoff/ | the configurations (lepbridge.toml, lep_core.toml), the locked limits (an unchanged copy) and the pending list |
+| crossings/ | the crossing corners, a configuration kept out of CI |
+| doc/ | design review table, design notes, datasheet, schematic and layout pictures and their scripts |
