@@ -9,25 +9,17 @@ with renumbered devices is read the same way as its schematic.
 """
 import math
 import os
-import re
-import subprocess
 import sys
+
+from spice_netlist import SPICEINIT, devices, run_ngspice, signoff_paths, subcircuit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 BLOCKS = {"lep_sf": "xsf", "lep_core": "xcore", "lep_omir": "xomir"}
 SWITCH_GATES = {"cal_hv", "cal_hv_b"}
-MOS_MODEL = re.compile(r"^sky130_fd_pr__(?P<type>[np])fet_g5v0d10v5$", re.I)
 
 # half the differential input on each arm: +-0.5 V per output side at a gain of 20
 DRIVES = {"rest": 0.0, "up": 0.025, "down": -0.025}
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 DECK = """* headroom of the signal path
 .include {header}
@@ -66,34 +58,11 @@ Cln outn 0 20p
 """
 
 
-def join_continuations(text):
-    return re.sub(r"\n\+", " ", text)
-
-
 def find_devices(netlist, cell):
     """Return [(instance, type, (d, g, s, b))] for every 5 V MOS of subcircuit `cell`."""
-    lines = join_continuations(netlist).splitlines()
-    start = next((i for i, line in enumerate(lines)
-                  if re.match(rf"\.subckt\s+{cell}\s", line, re.I)), None)
-    if start is None:
-        raise ValueError(f"no subcircuit {cell} in the netlist")
-    devices = []
-    for line in lines[start + 1:]:
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower().startswith(".ends"):
-            return devices
-        if not fields[0].lower().startswith("x"):
-            continue
-        model = next((k for k, word in enumerate(fields) if MOS_MODEL.match(word)), None)
-        if model is None:
-            continue
-        if model != 5:
-            raise ValueError(f"{fields[0]} in {cell} does not have four terminals")
-        kind = MOS_MODEL.match(fields[model])["type"].lower()
-        devices.append((fields[0].lower(), kind, tuple(word.lower() for word in fields[1:5])))
-    raise ValueError(f"subcircuit {cell} has no .ends")
+    lines, start, end = subcircuit(netlist, cell)
+    return [(fields[0].lower(), kind, tuple(word.lower() for word in fields[1:5]))
+            for _, fields, kind in devices(lines, start, end) if kind in "np"]
 
 
 def signal_path(devices):
@@ -149,9 +118,7 @@ def worst(margins):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder, header, netlist = signoff_paths()
     except KeyError as missing:
         print(f"headroom: {missing} is not set", file=sys.stderr)
         return 1
@@ -159,34 +126,22 @@ def main():
         with open(netlist) as handle:
             text = handle.read()
         blocks = {block: signal_path(find_devices(text, block)) for block in BLOCKS}
-        for block, devices in blocks.items():
-            if not devices:
+        for block, found in blocks.items():
+            if not found:
                 raise ValueError(f"no signal-path device in {block}")
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(SPICEINIT)
         deck = DECK.format(header=header, netlist=netlist, root=ROOT,
                            pdk=os.environ.get("PDK_ROOT", "/opt/pdk"), body=control_body(blocks))
-        path = os.path.join(folder, "headroom.sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        log = os.path.join(folder, "headroom.log")
-        # stderr apart, so that solver notes cannot split a printed line
-        with open(log, "w") as out, open(log + ".err", "w") as err:
-            result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=out, stderr=err)
-        with open(log) as handle:
-            output = handle.read()
-        with open(log + ".err") as handle:
-            errors = handle.read()
-        if result.returncode != 0 or re.search(r"^\s*Error", output + errors, re.M | re.I):
-            raise RuntimeError(f"ngspice failed, see {log}")
+        output = run_ngspice(folder, "headroom", deck)
         margins, outputs = read_margins(output, blocks)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
 
     least = worst(margins)
-    nets = {(block, instance): terminals for block, devices in blocks.items()
-            for instance, _, terminals in devices}
+    nets = {(block, instance): terminals for block, found in blocks.items()
+            for instance, _, terminals in found}
     for block in BLOCKS:
         margin, drive, instance = least[block]
         print(f"# {block}: least {margin * 1e3:.1f} mV in {instance} "

@@ -16,6 +16,8 @@ import os
 import re
 import sys
 
+from spice_netlist import devices, subcircuit
+
 GROUP_NAMES = ["rs", "rf", "input_switches", "pmos_followers", "input_followers", "copies",
                "diode_loads", "follower_sources_shunts_tails", "output_mirrors_cmfb", "dac", "other"]
 
@@ -31,7 +33,6 @@ GROUPS = [
 CORE_PATH = re.compile(r"^\.xdut\.xcore\.(?P<instance>[^.]+)$")
 CORE_PORTS = {"sfp", "sfn", "outp", "outn", "sump", "sumn", "rfmid", "ibp_core", "ibn_core",
               "vdda", "vss"}
-MODEL = re.compile(r"^sky130_fd_pr__(?P<kind>nfet|pfet|res)_", re.I)
 
 MOS = re.compile(r"^onoise\.m\.(?P<path>.+)\.msky130_fd_pr__[a-z0-9_]+$")
 RES = re.compile(r"^onoise_r\.(?P<path>.+)\.x0\.(?P<part>rbody|rhead)$")
@@ -40,28 +41,12 @@ LINE = re.compile(r"^\s*(?P<name>\S+)\s*=\s*(?P<value>\S+)\s*$")
 
 def core_devices(netlist):
     """Return [(instance, kind, nets)] of subcircuit lep_core; kind is n, p or r."""
-    lines = re.sub(r"\n\+", " ", netlist).splitlines()
-    start = next((i for i, line in enumerate(lines) if re.match(r"\.subckt\s+lep_core\s", line, re.I)), None)
-    if start is None:
-        raise ValueError("no subcircuit lep_core in the netlist")
-    devices = []
-    for line in lines[start + 1:]:
-        fields = line.lower().split()
-        if not fields:
-            continue
-        if fields[0].startswith(".ends"):
-            return devices
-        model = next((k for k, word in enumerate(fields) if MODEL.match(word)), None)
-        if fields[0].startswith("x") and model is not None:
-            kind = MODEL.match(fields[model])["kind"][0]
-            count = 2 if kind == "r" else 4
-            if model < 1 + count:
-                raise ValueError(f"{fields[0]} in lep_core has too few terminals")
-            devices.append((fields[0], kind, fields[1:1 + count]))
-    raise ValueError("subcircuit lep_core has no .ends")
+    lines, start, end = subcircuit(netlist, "lep_core")
+    return [(fields[0].lower(), kind, [word.lower() for word in fields[1:3 if kind == "r" else 5]])
+            for _, fields, kind in devices(lines, start, end)]
 
 
-def core_groups(devices):
+def core_groups(cell_devices):
     """Return {instance: group} for lep_core, from terminal nets alone.
 
     The followers are the NMOS with their gates on sfp/sfn (input cell) and
@@ -74,11 +59,11 @@ def core_groups(devices):
     string between the feedback follower sources.
     """
     at = {}
-    for instance, kind, nets in devices:
+    for instance, kind, nets in cell_devices:
         for net in set(nets):
             at.setdefault(net, []).append((instance, kind, nets))
-    mos = [(i, k, n) for i, k, n in devices if k in "np"]
-    resistors = [(i, k, n) for i, k, n in devices if k == "r"]
+    mos = [(i, k, n) for i, k, n in cell_devices if k in "np"]
+    resistors = [(i, k, n) for i, k, n in cell_devices if k == "r"]
 
     def of(kind, gate=None, drains=None):
         return [(i, n) for i, k, n in mos if k == kind and (gate is None or n[1] in gate)
@@ -116,10 +101,10 @@ def core_groups(devices):
 
     sources = {}
 
-    def hang(devices, group):
-        """Group the devices and note the far diffusion of each as a source net."""
+    def hang(chosen, group):
+        """Group the chosen devices and note the far diffusion of each as a source net."""
         far = set()
-        for i, n, near in devices:
+        for i, n, near in chosen:
             if i not in groups:
                 groups[i] = group
                 far.add(other(n, near))
@@ -165,7 +150,7 @@ def core_groups(devices):
     for net in x_fb:
         for i in string(net, stop=x_fb):
             groups.setdefault(i, "rf")
-    for i, _, _ in devices:
+    for i, _, _ in cell_devices:
         groups.setdefault(i, "other")
     return groups
 

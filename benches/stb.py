@@ -12,8 +12,9 @@ return ratio. Both decks run on the same header and netlists, one thread each.
 import math
 import os
 import re
-import subprocess
 import sys
+
+from spice_netlist import SPICEINIT, devices, run_ngspice, signoff_paths, subcircuit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -21,24 +22,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LOOPS = {"p": "sfp", "n": "sfn", "fp": "outp", "fn": "outn"}
 CASCODE_GATE = "ibp_core"
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
 FIGURE = re.compile(r"^\s*(?P<name>[a-z0-9_]+)\s*=\s*(?P<value>\S+)\s*$")
-
-
-def devices(lines):
-    """Yield (line index, fields, channel type) for every 5 V MOS among `lines`."""
-    for i, line in lines:
-        fields = line.split()
-        model = next((k for k, word in enumerate(fields)
-                      if re.fullmatch(r"sky130_fd_pr__[np]fet_g5v0d10v5", word, re.I)), None)
-        if fields and fields[0].lower().startswith("x") and model == 5:
-            yield i, fields, fields[model].lower()[14]
 
 
 def add_breaks(netlist, loops=LOOPS, cell="lep_core"):
@@ -49,21 +33,13 @@ def add_breaks(netlist, loops=LOOPS, cell="lep_core"):
     is the loop's input, and every PMOS piece with its gate on the cascode bias and
     a diffusion on that follower's source is a shunt cascode.
     """
-    lines = re.sub(r"\n\+", " ", netlist).splitlines()
-    start = next((i for i, line in enumerate(lines)
-                  if re.match(rf"\.subckt\s+{cell}\s", line, re.I)), None)
-    if start is None:
-        raise ValueError(f"no subcircuit {cell} in the netlist")
-    end = next((i for i in range(start, len(lines)) if re.match(r"\.ends", lines[i], re.I)), None)
-    if end is None:
-        raise ValueError(f"subcircuit {cell} has no .ends")
+    lines, start, end = subcircuit(netlist, cell)
     ground = lines[start].split()[-1]
-    body = [(i, lines[i]) for i in range(start + 1, end)]
 
     # an extraction may give drain and source in either order; the follower's
     # source is the diffusion tied to its isolated p-well
     sources = {}
-    for _, fields, kind in devices(body):
+    for _, fields, kind in devices(lines, start, end):
         for tag, gate in loops.items():
             if kind == "n" and fields[2].lower() == gate:
                 drain, source, well = (word.lower() for word in (fields[1], fields[3], fields[4]))
@@ -79,7 +55,7 @@ def add_breaks(netlist, loops=LOOPS, cell="lep_core"):
     sources = {tag: nets.pop() for tag, nets in sources.items()}
 
     found = {}
-    for i, fields, kind in devices(body):
+    for i, fields, kind in devices(lines, start, end):
         if kind != "p" or fields[2].lower() != CASCODE_GATE:
             continue
         for tag, source in sources.items():
@@ -109,19 +85,8 @@ def deck(title, header, cells, body):
 
 
 def run(folder, name, text):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = os.path.join(folder, name + ".log")
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.M | re.I):
-        raise RuntimeError(f"ngspice failed on {name}, see {log}")
     figures = {}
-    for line in text.splitlines():
+    for line in run_ngspice(folder, name, text).splitlines():
         match = FIGURE.match(line)
         if match:
             try:
@@ -133,9 +98,7 @@ def run(folder, name, text):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder, header, netlist = signoff_paths()
     except KeyError as missing:
         print(f"stb: {missing} is not set", file=sys.stderr)
         return 1

@@ -251,22 +251,26 @@ proc mos_piece {name fingers x ytop} {
     return [list $half [expr {$ytop - ($isolated ? $ny - 2.0 : $by - 1.0)}]]
 }
 
-# a resistor group of units side by side; returns its half width and depth
-proc res_group {type l arrangement nodes x ytop} {
+# a row of count units centred on x; returns its pitch, bbox, contact rows and first unit
+proc res_row {type l count x ytop} {
     global res_widths res_extra
     set unit_pitch [expr {[dict get $res_widths $type] + $res_extra}]
+    set cell [device_cell res_high_po_$type [dict create l $l nx $count]]
+    set pad [expr {$l / 2.0 + 1.0}]
+    set y [expr {$ytop - $pad - 2.5}]
+    set bbox [place $cell $x $y]
+    set first [expr {$x - ($count - 1) * $unit_pitch / 2.0}]
+    return [list $unit_pitch $bbox [expr {$y + $pad}] [expr {$y - $pad}] $first]
+}
+
+# a resistor group of units side by side; returns its half width and depth
+proc res_group {type l arrangement nodes x ytop} {
     if {$arrangement eq "series"} {
         set count [expr {[llength $nodes] - 1}]
     } else {
         set count [lindex $nodes 2]
     }
-    set cell [device_cell res_high_po_$type [dict create l $l nx $count]]
-    set pad [expr {$l / 2.0 + 1.0}]
-    set y [expr {$ytop - $pad - 2.5}]
-    set bbox [place $cell $x $y]
-    set top [expr {$y + $pad}]
-    set bottom [expr {$y - $pad}]
-    set first [expr {$x - ($count - 1) * $unit_pitch / 2.0}]
+    lassign [res_row $type $l $count $x $ytop] unit_pitch bbox top bottom first
     set last [expr {$x + ($count - 1) * $unit_pitch / 2.0}]
 
     # series units turn at the top after odd units and at the bottom after even ones
@@ -298,16 +302,9 @@ proc res_group {type l arrangement nodes x ytop} {
 
 # the RS and RF units in one row: dummy, RF1 to RF20, RS1, RS2, RF21 to RF40, dummy
 proc gain_array {x ytop} {
-    global unit_type unit_length rf_units res_widths res_extra
+    global unit_type unit_length rf_units
     set count [expr {$rf_units + 4}]
-    set unit_pitch [expr {[dict get $res_widths $unit_type] + $res_extra}]
-    set cell [device_cell res_high_po_$unit_type [dict create l $unit_length nx $count]]
-    set pad [expr {$unit_length / 2.0 + 1.0}]
-    set y [expr {$ytop - $pad - 2.5}]
-    set bbox [place $cell $x $y]
-    set top [expr {$y + $pad}]
-    set bottom [expr {$y - $pad}]
-    set first [expr {$x - ($count - 1) * $unit_pitch / 2.0}]
+    lassign [res_row $unit_type $unit_length $count $x $ytop] unit_pitch bbox top bottom first
     set half_rf [expr {$rf_units / 2}]
     set rs1 [expr {$half_rf + 1}]
 

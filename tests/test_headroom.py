@@ -7,6 +7,7 @@ import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 SCRIPT = os.path.join(ROOT, "benches", "headroom.py")
 spec = importlib.util.spec_from_file_location("headroom", SCRIPT)
 headroom = importlib.util.module_from_spec(spec)

@@ -9,6 +9,7 @@ import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 SCRIPT = os.path.join(ROOT, "benches", "noise_groups.py")
 spec = importlib.util.spec_from_file_location("noise_groups", SCRIPT)
 noise_groups = importlib.util.module_from_spec(spec)

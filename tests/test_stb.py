@@ -6,10 +6,12 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 spec = importlib.util.spec_from_file_location("stb", os.path.join(ROOT, "benches", "stb.py"))
 stb = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(stb)
