@@ -215,4 +215,12 @@ is not in place yet says so and stands on the pending list (signoff/pending).
      - crossings/lepbridge.toml adds ff 4.5 V 125 °C, ff 5.5 V -40 °C with
        high resistance, sf 4.5 V 125 °C and fs 4.5 V -40 °C, each with dvdd at
        its corner's end, outside CI.
-     - X1: CROSSINGS_RESULT
+     - X1 (`signoff sim crossings/lepbridge.toml` with ac, stb, noise, trim,
+       comp, cal and headroom at the four crossings, on the circuit of commit
+       67477ca with lep_core extracted, cal and comp over ten samples) met
+       every row. Worst figures: gain 25.93 dB (sf_hot) to 25.99 dB, step gain
+       25.922 to 26.012 dB, offset after calibration 0.155 mV (fs_cold), noise
+       34.0 nV/rtHz (sf_hot), phase margins 80.6°, 79.8° and 72.2°
+       (ff_hot_lowv), comparator 0.831 mV, trim span 17.78 mV (ff_hot_lowv),
+       headroom 96 mV (fs_cold, CMFB tail), loop gain 59.3 dB (ff_cold_rhigh).
+       No crossing was added to the sign-off corners.

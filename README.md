@@ -102,6 +102,13 @@ input-cell to the feedback-cell transconductance with the summing nodes held,
 26.007 to 26.018 dB at tt, ss_hot and ff_cold against 25.6 to 26.4 dB). Its
 last run on commit 67477ca ended SIGNOFF PASS. The core is 1382 × 436 µm.
 
+The four crossings that the sign-off corners leave out (ff at 4.5 V and
+125 °C, ff at 5.5 V and -40 °C with high resistance, sf at 4.5 V and 125 °C, fs
+at 4.5 V and -40 °C) were run once outside CI as run X1 (`make crossings` on
+the circuit of S6): every row was met there, the closest being noise at
+34.0 nV/√Hz (sf_hot) and the trim span at 17.78 mV (ff at 4.5 V). The
+figures are in doc/design_review.rst, case N4.
+
 Two planted faults are caught in CI: a CMFB degeneration string wired in
 parallel in lep_omir (row pm_common_mode, signoff/lepbridge.toml) and an input
 follower drawn without its isolated well (LVS, signoff/lep_core.toml). Every row
