@@ -63,9 +63,10 @@ crossings: all
 	signoff sim crossings/lepbridge.toml ac stb noise trim comp cal headroom \
 	  --corner $(CROSSINGS) --out build/crossings
 
-# schematic pictures for the docs
-pictures:
+# schematic and layout pictures for the docs
+pictures: build/layout/lep_core.gds
 	bash doc/schematics.sh
+	$${PYTHON_EXE:-python3} doc/layout_png.py
 
 # parts not built yet; each stands on signoff/pending
 model sta:
