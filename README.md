@@ -141,7 +141,7 @@ fresh clone on this machine (8 cores).
 | Landing | .ci/run wall time |
 |---|---|
 | d52eaba, `bash .ci/run` in a fresh clone with an empty HOME, before landing | 6 min 39 s |
-| CI_LANDING | CI_TIME |
+| 2d9b193, `bash .ci/run` in a fresh clone beside ../shared with an empty HOME and CI=true, before landing (162 CPU minutes; figures equal to S6) | 23 min 19 s |
 
 ## Use
 
