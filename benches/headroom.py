@@ -16,7 +16,7 @@ from spice_netlist import SPICEINIT, devices, run_ngspice, signoff_paths, subcir
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 BLOCKS = {"lep_sf": "xsf", "lep_core": "xcore", "lep_omir": "xomir"}
-SWITCH_GATES = {"cal_hv", "cal_hv_b"}
+SWITCH_GATES = {"cal_hv"}
 
 # half the differential input on each arm: +-0.5 V per output side at a gain of 20
 DRIVES = {"rest": 0.0, "up": 0.025, "down": -0.025}

@@ -135,10 +135,11 @@ def core_groups(cell_devices):
                 if k != "r" or i in found:
                     continue
                 found.add(i)
-                for other in n:
-                    if other not in seen and other not in stop and (only_resistors(other) or other == "rfmid"):
-                        seen.add(other)
-                        todo.append(other)
+                for neighbour in n:
+                    if neighbour not in seen and neighbour not in stop and (
+                            only_resistors(neighbour) or neighbour == "rfmid"):
+                        seen.add(neighbour)
+                        todo.append(neighbour)
         return found
 
     for net, group in sources.items():

@@ -4,8 +4,8 @@
 The differential and common-mode loops are broken at the feedback follower gates
 by benches/stb.sp. The four follower loops live inside lep_core, so this script
 adds their break to a copy of the lep_core netlist that signoff hands over: the
-drain of each shunt cascode (every parallel piece of it) moves to a node of its own, an inductor carries its
-dc current on to the follower source, and a 1 F capacitor into a 0 V source
+drain of each shunt cascode (every parallel piece of it) moves to a node of its
+own, an inductor carries its dc current on to the follower source, and a 1 F capacitor into a 0 V source
 returns its ac current. A test current at the follower source then gives the
 return ratio. Both decks run on the same header and netlists, one thread each.
 """
