@@ -142,6 +142,7 @@ fresh clone on this machine (8 cores).
 |---|---|
 | d52eaba, `bash .ci/run` in a fresh clone with an empty HOME, before landing | 6 min 39 s |
 | 2d9b193, `bash .ci/run` in a fresh clone beside ../shared with an empty HOME and CI=true, before landing (162 CPU minutes; figures equal to S6) | 23 min 19 s |
+| e08e0c2, the same, before landing (196 CPU minutes; figures equal to S6) | 28 min 15 s |
 
 ## Use
 
