@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 all: netlists rtl build/layout/lep_core.gds
 
--include mk/logic.mk
+-include mk/logic.mk mk/model.mk mk/flow.mk
 
 # schematic netlists
 netlists: $(NETLISTS)
@@ -67,10 +67,6 @@ crossings: all
 pictures: build/layout/lep_core.gds
 	bash doc/schematics.sh
 	$${PYTHON_EXE:-python3} doc/layout_png.py
-
-# parts not built yet; each stands on signoff/pending
-model sta:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:
 	rm -rf build
