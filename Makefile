@@ -41,7 +41,7 @@ unit:
 
 # everything CI runs: builds, own tests, then signoff on each configuration
 test: all unit logic
-	@echo "signoff/pending:"; cat signoff/pending
+	@echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(nothing)"; fi
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -63,10 +63,15 @@ crossings: all
 	signoff sim crossings/lepbridge.toml ac stb noise trim comp cal headroom \
 	  --corner $(CROSSINGS) --out build/crossings
 
-# schematic and layout pictures for the docs
+# schematic and layout pictures, then the curves and summary table of a whole
+# signoff run, e.g. make pictures RUN_NAME=S7 (curves.py needs matplotlib)
+pictures: RUN_FOLDER ?= build/signoff/lepbridge
 pictures: build/layout/lep_core.gds
+	@test -n "$(RUN_NAME)" || { echo "pictures: give RUN_NAME, the name of the run in $(RUN_FOLDER)" >&2; exit 1; }
 	bash doc/schematics.sh
 	$${PYTHON_EXE:-python3} doc/layout_png.py
+	python3 doc/curves.py $(RUN_FOLDER) $(RUN_NAME)
+	python3 doc/summary_table.py $(RUN_FOLDER) $(RUN_NAME)
 
 clean:
 	rm -rf build

@@ -41,6 +41,11 @@ meas ac f3db when g=gain_1k_db-3
 let f3db_khz = f3db/1000
 print f3db_khz
 
+* gain curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ac_response.txt g
+
 * gain against common mode at 1 kHz, after the row figures
 alterparam cm_shift = -0.25
 reset

@@ -77,5 +77,16 @@ foreach node trim0 trim1 trim2 trim3 trim4 trim5 trim6
 end
 
 print startup_us offset_raw_mv done_us offset_high_mv offset_low_mv offset_mv gain_db code
+
+* calibration waveforms for the datasheet
+let trim_code = 0*v(half)
+let weight = 1
+foreach node trim0 trim1 trim2 trim3 trim4 trim5 trim6
+  let trim_code = trim_code + weight*(v(xdut.$node) gt v(half))
+  let weight = weight*2
+end
+set wr_singlescale
+set wr_vecnames
+wrdata cal_waveform.txt vo vc v(xdut.cal) v(xdut.strobe) v(xdut.dec) v(done) trim_code
 .endc
 .end

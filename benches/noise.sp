@@ -37,6 +37,11 @@ setplot noise2
 let vn_int_uv = inoise_total*1e6
 print vn_int_uv
 
+* input noise density for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt noise1.inoise_spectrum
+
 * every device at 1 kHz, grouped by the post script
 noise v(outp,outn) Vdp dec 1 1k 1k 1
 let vn_1k_nv = inoise_spectrum*1e9

@@ -1,33 +1,51 @@
 LEPBRIDGE datasheet
 ===================
 
-LEPBRIDGE amplifies the differential output of a resistive bridge by 20 with a
-start-up offset calibration. It is meant for the sensor channel of a pressure or
-strain transmitter, where the bridge sits at half the analog supply and a few
-millivolts of amplifier offset would swamp the signal.
+LEPBRIDGE is a calibrated instrumentation amplifier for the bridge-sensor channel
+of a pressure or strain transmitter on SKY130. It amplifies the differential
+output of a resistive bridge by 20 (26.02 dB) from 10 Hz to 10 kHz, and a
+start-up calibration trims its input offset below 0.5 mV. The amplifier runs
+from a 4.5 to 5.5 V analog supply on the kit's 5 V devices and its calibration
+logic from a 1.62 to 1.98 V supply, over -40 to 125 °C.
+
+The table holds every row of the specification and the project's own rows with
+the worst figure over the five corners (tt, ss_cold, ss_hot, ss_hot_rlow and
+ff_hot), both ends of the bridge common-mode range and ten fixed-seed mismatch
+samples where the row has them. Run S6 is `signoff run signoff/lepbridge.toml`
+on commit 67477ca. "cm" is the shift of the bridge common mode from VDDA/2.
+"Extracted core, schematic blocks" means that lep_core was simulated from its
+extraction (capacitance only) and every other block from its schematic with
+estimated wire loads. The comparator bench contains lep_comp, lep_ls and
+lep_bias alone. A pending row has no figure yet and gives its reason.
+
+.. include:: summary_table.rst
 
 Operation
 ---------
 
-The bridge drives two PMOS source followers, which lift its common mode by one
-VGS. Each follower drives a gm-boosted flipped-voltage-follower V-to-I cell, and
-the input cell converts the differential voltage across RS (10 kΩ) into a pair of
-currents. A second cell converts the output across RF (200 kΩ). Both cells copy
-their shunt currents six times into two summing nodes, with opposite sense, and
-the loop drives the high-impedance outputs until the two copies balance, so the
-gain is RF/RS. The outputs are set to 0.4 VDDA plus one VGS in common mode by a
-loop that senses the centre tap of RF.
+The bridge drives two PMOS source followers through series switches, and the
+followers lift its common mode by one VGS. Each follower drives the input
+V-to-I cell of lep_core, a gm-boosted flipped voltage follower that converts
+the differential voltage across RS (10 kΩ) into a pair of currents. A second
+cell of the same kind converts the output voltage across RF (200 kΩ). Both
+cells copy their shunt currents six times into the summing nodes sump and sumn
+with opposite sense. The diode loads and 1:4 output mirrors of lep_omir drive
+the high-impedance outputs until the two copies balance, so the gain is RF/RS.
+The common-mode loop senses the centre tap of RF and holds the outputs at
+0.4 VDDA plus one VGS.
 
-At power-up the calibration logic waits for the release of rst_n, ties both
-follower gates to vcm, and runs a 7-bit successive-approximation search of the
-trim DAC with the on-chip comparator. done rises 170 µs after the release at the
-50 kHz clock, and the amplifier then runs on the bridge with the code held.
+At power-up lep_cal waits for the release of rst_n, ties both follower gates to
+vcm and trims the offset with a 7-bit successive-approximation search of the
+current DAC at the summing nodes, using the comparator on the outputs. done
+then rises, and the amplifier runs on the bridge with the code held until the
+next reset.
 
 Pins
 ----
 
 .. list-table::
    :header-rows: 1
+   :widths: 14 10 10 66
 
    * - Pin
      - Direction
@@ -36,15 +54,15 @@ Pins
    * - inp, inn
      - in
      - VDDA
-     - bridge outputs, common mode VDDA/2 ± 0.25 V
+     - bridge outputs
    * - outp, outn
      - out
      - VDDA
-     - differential output, high impedance, up to 20 pF each
+     - differential output, high impedance (current outputs)
    * - ibias
      - in
      - VDDA
-     - 10 µA reference current into the pin, which sits 1.1 to 1.4 V above VSS
+     - 10 µA reference current into the pin
    * - clk
      - in
      - DVDD
@@ -57,109 +75,295 @@ Pins
      - out
      - DVDD
      - high once the trim code is set
-   * - vdda, dvdd, vss
+   * - vdda
      - supply
      -
-     - 4.5 to 5.5 V, 1.62 to 1.98 V, ground
+     - analog supply
+   * - dvdd
+     - supply
+     -
+     - logic supply
+   * - vss
+     - supply
+     -
+     - ground, common to both supplies
 
-Characteristics
----------------
+Block diagram
+-------------
 
-All figures are from run S6 of the README (`signoff run
-signoff/lepbridge.toml` on commit 67477ca), worst over the five corners tt,
-ss_cold, ss_hot, ss_hot_rlow and ff_hot, both ends of the common-mode range,
-and ten mismatch samples where the row has them. lep_core is its extraction
-from the drawn layout (capacitance only) in every bench that contains it; the
-other blocks are schematics with estimated wire loads. The comparator figure is
-from its own bench, which has no lep_core.
+.. figure:: block_diagram.png
+   :width: 100%
+
+   The analog blocks run on VDDA and lep_cal on DVDD. lep_afe joins the analog
+   blocks and lepbridge adds lep_cal with its kit buffers.
 
 .. list-table::
    :header-rows: 1
+   :widths: 14 86
 
-   * - Parameter
-     - Limit
-     - Worst in S6
-   * - Closed-loop gain, 10 Hz to 10 kHz
-     - 25.6 to 26.4 dB
-     - 25.914 to 25.988 dB
-   * - Gain of a step after calibration, ten samples
-     - 25.6 to 26.4 dB
-     - 25.917 to 26.011 dB, standard deviation 0.023 dB
-   * - Input offset after calibration
-     - 0.5 mV
-     - 0.164 mV
-   * - Input offset before calibration (reported only)
+   * - Block
+     - Contents
+   * - lep_sf
+     - PMOS source followers with their wells on their sources, cascoded
+       degenerated current sources, series PMOS input switches and shunt
+       switches to vcm
+   * - lep_core
+     - input and feedback flipped-voltage-follower cells with their NMOS
+       followers in isolated p-wells, cascoded tails, RS and RF of 5 kΩ
+       res_high_po units, RF centre tap
+   * - lep_omir
+     - cascoded diode loads, 1:4 output mirrors, common-mode amplifier and
+       output current sources
+   * - lep_bias
+     - cascoded mirrors from ibias to every block, vcm divider switched by cal,
+       vocm at 0.4 VDDA
+   * - lep_dac
+     - 7-bit binary NMOS current trim of 179 nA units, one extra unit on sumn
+       during calibration
+   * - lep_comp
+     - preamplifier, latch with a hold latch, thick-oxide inverter on DVDD
+   * - lep_ls
+     - 1.8 V to 5 V level shifter
+   * - lep_cal
+     - successive-approximation calibration search in SystemVerilog
+
+Operating conditions
+--------------------
+
+Every row of the table above holds over these conditions, which are also those
+of the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - VDDA
+     - 4.5 to 5.5 V
+     - 5.0 V at tt
+   * - DVDD
+     - 1.62 to 1.98 V
+     - 1.8 V at tt
+   * - Temperature
+     - -40 to 125 °C
+     - 27 °C at tt
+   * - Bridge common mode
+     - VDDA/2 ± 0.25 V
      -
-     - 4.0 mV largest
-   * - Calibration time after reset release
-     - 200 µs
-     - 170.04 µs
-   * - Output common mode settled after the supply ramp
+   * - Bridge source impedance
+     - 2.5 kΩ per arm
+     - as simulated
+   * - Load
+     - 20 pF per output to VSS
+     - no resistive load on the current outputs
+   * - Differential output
+     - up to ±1 V (±0.5 V per side)
+     - row headroom_design
+   * - ibias
+     - 10 µA
+     - through a real source impedance
+   * - clk
+     - 50 kHz
+     - needed during calibration only
+
+Calibration
+-----------
+
+While rst_n is low, cal is low and the trim code sits at mid-scale (64). At
+the first rising edge of clk after rst_n rises, lep_cal raises cal. This opens
+the series input switches, ties both follower gates to vcm, switches on the vcm
+divider and the comparator's preamplifier, and sinks one extra DAC unit from
+sumn to shift the comparison by half a step. The amplifier then has 1.5 clock
+periods (30 µs) to settle before the first strobe. From then on every period
+decides one bit, MSB first: the trial code is set at a rising edge, the
+comparator is strobed at the falling edge, and its decision (dec) is registered
+at the next rising edge together with the next trial code. At the ninth rising
+edge the last bit is taken, cal falls and done rises. The code then holds until
+the next reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 50
+
+   * - Clock edge
+     - Time after the release of rst_n in the cal bench
+     - Event
+   * - first rising edge after the release
+     - 10 µs
+     - cal rises, trial code 64
+   * - falling edge 1.5 periods later
      - 40 µs
-     - 0.43 µs
-   * - CMRR at 50 Hz after calibration
-     - 80 dB
-     - 96.5 dB
-   * - Input noise at 1 kHz
-     - 40 nV/√Hz
-     - 35.3 nV/√Hz
-   * - Input noise, 0.1 Hz to 1 kHz (stretch, estimate from .noise)
-     - 2 µVrms
-     - 1.66 µVrms
-   * - Phase margin, differential / common-mode / follower loops, 20 pF
-     - 55°
-     - 80.5° / 79.8° / 72.3°
-   * - Differential loop gain at 10 Hz (the project's own bound)
-     - 43 dB
-     - 58.5 dB
-   * - Least VDS - VDSAT in the signal path, outputs at rest and ±0.5 V (the project's own bound)
-     - 50 mV
-     - 65.6 mV
-   * - 5 V supply current at typical
-     - 1.2 mA
-     - 0.61 mA
-   * - Comparator offset (schematic)
-     - 5 mV (2 mV held by the project)
-     - 0.834 mV
-   * - Trim range at the input, lesser direction
-     - 16 mV
-     - 17.64 mV
+     - first strobe, on bit 6
+   * - third rising edge
+     - 50 µs
+     - bit 6 taken from dec, bit 5 set
+   * - fourth to eighth rising edge
+     - 70 to 150 µs
+     - bits 5 to 1 taken, the next bit set
+   * - ninth rising edge
+     - 170 µs
+     - bit 0 taken, cal falls, done rises
 
-The drawn core alone (signoff/lep_core.toml, commit 67477ca) has zero DRC
-errors, matches its schematic, and gives an input-to-feedback transconductance
-ratio of 26.007 to 26.018 dB with its summing nodes held. It measures
-1382 × 436 µm.
-
-.. image:: layout_lep_core.png
-   :width: 100%
-
-The schematics of every block are in doc/sch_*.png, for example the output
-mirrors and their common-mode loop:
-
-.. image:: sch_lep_omir.png
-   :width: 100%
+The first edge comes up to one period after the release, so done rises 160 to
+180 µs after it, within the specification's 200 µs. The cal bench releases rst_n
+at 70 µs, half a period from the clock edges, and done rises 170.04 µs later at
+every corner in S6. From mid-scale the trim reaches at least 17.64 mV at the
+input in its shorter direction (ss_hot_rlow in S6), against the specification's
+16 mV.
 
 Changes from the ECG original
 -----------------------------
 
 The design follows the current-balancing amplifier of *Low Noise Amplifier for
 an Electro-Cardiogram Integrated Circuit Analog Front End* (Chapter 2), with its
-gain of 20, its 1:4 output mirrors for a high second pole and its source
-followers ahead of the input pairs. We changed four things.
+gain of 20, its quarter-ratio output mirrors for a high second pole and its
+source followers ahead of the V-to-I cells. We changed four things.
 
 * The 5 V devices and their headroom. The bridge sits at half of a 4.5 to 5.5 V
-  supply, so every block runs on g5v0d10v5 devices, and the input cell's drain
-  nodes are placed for the worst case of 4.5 V, -40 °C and the bridge 0.25 V
-  above VDDA/2.
-* gm boosting. The plain differential pairs of the original become flipped
-  voltage followers, whose local loop divides their 1/gm so that the 2/gm term
-  stays far below RS. The NMOS followers sit in isolated p-wells tied to their
-  sources, so their body effect does not scale the gain or move it with the
-  common mode.
-* A bridge band in place of 0.1 to 200 Hz. The closed-loop bandwidth is
-  95 to 126 kHz over the corners in S6, so the gain holds to 10 kHz (25.914 dB
-  worst from 10 Hz to 10 kHz in S6). RS and RF are 10 kΩ and 200 kΩ
-  from 5 kΩ units, which keeps their thermal noise inside the 40 nV/√Hz budget.
+  supply, so every analog block runs on g5v0d10v5 devices. The PMOS followers
+  lift the bridge common mode by one VGS, which leaves room for the cascoded
+  tails of the NMOS cells below them. Every signal-path device keeps
+  at least 50 mV of VDS - VDSAT at rest and at ±0.5 V per output side (65.6 mV
+  worst, ss_cold, in S6).
+* gm boosting of the followers. The plain differential pairs of the original
+  become flipped voltage followers, whose local loop divides their 1/gm so that
+  the 2/gm term stays far below RS. The NMOS followers sit in isolated p-wells
+  tied to their sources, so body effect neither scales the gain nor moves it
+  with the common mode.
+* A bridge band of 10 Hz to 10 kHz in place of 0.1 to 200 Hz. The closed-loop
+  bandwidth is 95 to 126 kHz over the corners in S6, so the gain holds to
+  10 kHz. RS and RF are 10 kΩ and 200 kΩ of 5 kΩ units, which keeps their
+  thermal noise inside the 40 nV/√Hz budget at 1 kHz.
 * An offset trim. SKY130 mismatch leaves millivolts at the input (up to 4.0 mV
-  in S6's samples), so a 7-bit current DAC at the summing nodes and a
+  over the samples of S6), so a 7-bit current DAC at the summing nodes and a
   comparator on the outputs trim it at start-up.
+
+Curves
+------
+
+The curves come from run D1, which ran three benches alone with `signoff sim
+signoff/lepbridge.toml` on the circuit of S6: ac at the five corners and both
+common-mode ends, noise at tt and ss_hot, and cal at tt with two mismatch
+samples. Its figures equal those of S6 at the same corners and samples.
+
+.. figure:: gain_frequency.png
+   :width: 100%
+
+   Closed-loop gain through 2.5 kΩ arms into 20 pF at the five corners, run
+   D1. The right panel shows the band with the limits of 25.6 and 26.4 dB.
+
+.. figure:: noise_density.png
+   :width: 100%
+
+   Input-referred noise density from .noise at tt and at ss_hot, the corner
+   with the most noise at 1 kHz, run D1. The bench stops at 1 kHz.
+
+In S6 the largest noise groups at ss_hot are the follower current sources,
+shunts and feedback tails (19.0 nV/√Hz), the input followers (18.5), RS (16.3)
+and the PMOS followers (10.7), out of 35.3 nV/√Hz in all.
+
+.. figure:: calibration.png
+   :width: 100%
+
+   Power-up and calibration of the whole circuit with lep_cal in d_cosim, run
+   D1, tt, sample 1. The supplies ramp in 10 µs, rst_n rises at 70 µs, the
+   bridge common mode steps from +0.25 V to -0.25 V at 290 µs and a 2 mV
+   differential step is applied at 350 µs.
+
+The core layout contains both V-to-I stacks side by side, with the followers,
+shunts and copies of each pair in common centroid, each NMOS follower in its
+own p-well over deep n-well, and one array of forty-two 5 kΩ units with RS in
+the centre, RF around it and a dummy at each end. It measures 1382 × 436 µm,
+has zero DRC errors and matches its schematic (signoff/lep_core.toml on commit
+67477ca).
+
+.. figure:: layout_lep_core.png
+   :width: 100%
+
+   lep_core as drawn by layout/lep_core.tcl.
+
+Every leaf cell is an xschem schematic with the reason for each size beside the
+device.
+
+.. figure:: sch_lep_sf.png
+   :width: 100%
+
+   lep_sf, source followers and input switches.
+
+.. figure:: sch_lep_core.png
+   :width: 100%
+
+   lep_core, input and feedback V-to-I cells with RS and RF.
+
+.. figure:: sch_lep_omir.png
+   :width: 100%
+
+   lep_omir, diode loads, output mirrors and the common-mode loop.
+
+.. figure:: sch_lep_bias.png
+   :width: 100%
+
+   lep_bias, bias distribution, vcm and vocm.
+
+.. figure:: sch_lep_dac.png
+   :width: 100%
+
+   lep_dac, the 7-bit trim DAC.
+
+.. figure:: sch_lep_comp.png
+   :width: 100%
+
+   lep_comp, the calibration comparator.
+
+.. figure:: sch_lep_ls.png
+   :width: 100%
+
+   lep_ls, the 1.8 V to 5 V level shifter.
+
+Model
+-----
+
+model/lep_amp.sv is a real-number model of lep_afe for records too long for
+the transistors, such as long calibration sequences and linearity. Its output
+is the differential output voltage. Each parameter is fitted to a transistor
+run of lep_afe at the corner under test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Parameter
+     - What it carries
+   * - GAIN
+     - closed-loop gain at 10 Hz, from .ac
+   * - POLE1_HZ to POLE3_HZ
+     - three real poles fitted to the .ac response up to 300 kHz
+   * - OFFSET_V
+     - input offset at mid-scale with cal low, from .op
+   * - TRIM_STEP_V
+     - input offset change per trim code, from .op at several codes
+   * - CAL_SHIFT_V
+     - offset shift of the extra DAC unit while cal is high
+   * - CUBIC
+     - cubic term of the DC transfer, from a DC sweep
+   * - NOISE_V_RTHZ
+     - input noise density at 1 kHz from .noise, white in the model, with a
+       fixed SEED
+
+While cal is high the model takes zero in place of the bridge difference, as
+the followers do on vcm. The fit, the model bench and the rows model_gain and
+model_sndr are pending in S6.
+
+Calibration logic
+-----------------
+
+lep_cal is simulated as its RTL in d_cosim (Icarus) inside the cal and typ
+benches, with kit buffers between it and the analog blocks, so every
+calibration figure above includes the logic. A self-checking bench around the
+model and a reset test that fails on any unknown output (rows logic_bench and
+logic_reset) check it on its own. The logic is taken through the kit's stock
+OpenROAD flow on sky130_fd_sc_hd and timed at the slow and fast corners with a
+5% derate (rows flow_setup, flow_hold and flow_violations). These rows are
+pending in S6.

@@ -1,4 +1,4 @@
-# Calibration logic: d_cosim build and Icarus testbench
+# Calibration logic: d_cosim build and the logic bench
 
 .PHONY: logic
 
@@ -10,5 +10,10 @@ build/rtl/lep_cal_cosim.vvp: $(COSIM_SOURCES)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s lep_cal_cosim -o $@ $(COSIM_SOURCES)
 
+# RTL and synthesised netlist around the model; any failure or unknown output
+# fails the target
 logic:
-	bash tests/logic/run.sh
+	@mkdir -p build/logic
+	set -o pipefail; python3 benches/logic.py | tee build/logic/figures.txt
+	@grep -qx 'failures = 0' build/logic/figures.txt || { echo "logic: failed checks"; exit 1; }
+	@grep -qx 'unknown_outputs = 0' build/logic/figures.txt || { echo "logic: unknown outputs"; exit 1; }
