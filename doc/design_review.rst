@@ -99,9 +99,11 @@ is not in place yet says so and stands on the pending list (signoff/pending).
        and every other flop holds while cal is low, so a marginal release only
        delays the whole sequence by one edge (done still at most 180 µs after
        release). No synchroniser is added.
-     - tests/logic (make logic): a release at the edge with cal rising there,
-       and one with cal missing the edge while the other flops leave reset,
-       both giving the right code. The cal bench releases rst_n between edges.
+     - The logic bench (row logic_bench, also make logic), on the RTL and on
+       the synthesised netlist: a release 1 ps before an edge with cal rising
+       there, one with the cal flop held through that edge while the other
+       flops leave reset, and one at the edge itself, each giving the right
+       code. The cal bench releases rst_n between edges.
    * - V1
      - Slow transistors at 4.5 V and 125 °C with low poly resistance and
        capacitance were never run. The step gain after calibration there was

@@ -154,18 +154,23 @@ Two commands do all the set-up on a fresh machine and run the work:
 `make typ` builds the netlists and the RTL for d_cosim, then runs the typ bench
 at tt. `make test` builds everything from source, runs the project's own tests
 (`make unit` and `make logic`), then runs `signoff run` whole on each
-configuration in signoff/. Other targets are `make cal` (calibration at every
-corner over ten mismatch runs), `make layout` (the core drawn in Magic, then its
-DRC, LVS and extraction), `make crossings` (each block's short benches at the
-four crossings that the sign-off corners leave out, from
-crossings/lepbridge.toml, never run by CI), `make pictures` (the schematic
-pictures, which need rsvg-convert from Debian's librsvg2-bin), `make netlists`,
-`make rtl` and `make logic`. `make model` and `make sta` are not built yet and
-fail with a note.
+configuration in signoff/. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make cal` | calibration at every corner over ten mismatch runs |
+| `make model` | fits model/lep_amp.sv to lep_afe at every corner, runs it in Icarus against a transistor transient, and prints the table of fitted figures |
+| `make logic` | the logic bench: lep_cal around the model on its RTL and on its synthesised netlist |
+| `make sta` | lep_cal through the stock OpenROAD flow on sky130hd at the slow and fast corners, printing its slacks and violations |
+| `make layout` | the core drawn in Magic, then its DRC, LVS and extraction |
+| `make crossings` | each block's short benches at the four crossings that the sign-off corners leave out (crossings/lepbridge.toml, never run by CI) |
+| `make pictures RUN_NAME=S7` | schematic and layout pictures, then the curves and the datasheet's summary table from the whole run in build/signoff/lepbridge (needs rsvg-convert from Debian's librsvg2-bin and matplotlib from PyPI) |
+| `make netlists`, `make rtl` | the schematic netlists, the d_cosim build of lep_cal |
 
 The project needs `signoff`, the sign-off command installed on this machine, and
 the kit and tools under PDK_ROOT: xschem, ngspice, Magic, netgen, KLayout,
-Icarus Verilog and Python 3.
+Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, and
+Python 3 with NumPy.
 signoff is not part of this repository. Its last line decides: only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that every check that failed stands on
 signoff/pending.
@@ -178,8 +183,11 @@ signoff/pending.
 | layout/ | the Magic script that draws lep_core |
 | spice/ | lep_afe and lepbridge, written by hand |
 | rtl/ | lep_cal and its d_cosim wrapper |
-| benches/ | one ngspice deck per bench, the stb and headroom command benches and the noise grouping |
-| tests/ | tests of the project's measurement code, the planted faults (tests/faults) and the logic testbench |
+| model/ | lep_amp, the real-number model of lep_afe |
+| flow/ | the OpenROAD flow configuration and constraints of lep_cal |
+| benches/ | one ngspice deck per bench, the command benches (stb, headroom, model, logic, flow), their testbenches and the noise grouping |
+| mk/ | make rules of the logic, the model and the flow |
+| tests/ | tests of the project's measurement code and the planted faults (tests/faults) |
 | signoff/ | the configurations (lepbridge.toml, lep_core.toml), the locked limits (an unchanged copy) and the pending list |
 | crossings/ | the crossing corners, a configuration kept out of CI |
-| doc/ | design review table, design notes, datasheet, schematic and layout pictures and their scripts |
+| doc/ | datasheet with its summary table, design review table, design notes, pictures and their scripts |
