@@ -14,8 +14,9 @@ module lep_cal_tb;
     // Amplifier model
     // Run S6 of the trim bench gave a span of 17.64 to 23.49 mV at the input
     // over the 64 codes on its shorter side at the five corners, 0.276 to
-    // 0.367 mV per code, and the steps below reach a little past both ends. Gain and poles are spread around the model's fit, with the first
-    // pole down to 90 kHz for slow settling. The cal unit shifts the
+    // 0.367 mV per code, and the steps below reach a little past both ends.
+    // Gain and poles are spread around the model's fit, with the first pole
+    // down to 90 kHz for slow settling. The cal unit shifts the
     // comparison by half a step, as the DAC's extra unit does. The cubic term
     // bends the output but never moves its zero, which is all that the
     // comparator looks at. Noise is off: 30 nV/rtHz over the model's bandwidth

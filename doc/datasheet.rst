@@ -11,12 +11,14 @@ logic from a 1.62 to 1.98 V supply, over -40 to 125 °C.
 The table holds every row of the specification and the project's own rows with
 the worst figure over the five corners (tt, ss_cold, ss_hot, ss_hot_rlow and
 ff_hot), both ends of the bridge common-mode range and ten fixed-seed mismatch
-samples where the row has them. Run S6 is `signoff run signoff/lepbridge.toml`
-on commit 67477ca. "cm" is the shift of the bridge common mode from VDDA/2.
+samples where the row has them. Run S7 is `signoff run signoff/lepbridge.toml`
+on commit b39eb8e, as `make test` runs it; it ended SIGNOFF PASS. "cm" is the shift of the bridge common mode from VDDA/2.
 "Extracted core, schematic blocks" means that lep_core was simulated from its
 extraction (capacitance only) and every other block from its schematic with
 estimated wire loads. The comparator bench contains lep_comp, lep_ls and
-lep_bias alone. A pending row has no figure yet and gives its reason.
+lep_bias alone. "no analog corner" marks the logic and flow rows, whose benches
+run once: the logic bench at no analog corner, the flow at the kit's slow and
+fast Liberty corners. In S7 every row is met and signoff/pending is empty.
 
 .. include:: summary_table.rst
 
@@ -209,8 +211,8 @@ the next reset.
 The first edge comes up to one period after the release, so done rises 160 to
 180 µs after it, within the specification's 200 µs. The cal bench releases rst_n
 at 70 µs, half a period from the clock edges, and done rises 170.04 µs later at
-every corner in S6. From mid-scale the trim reaches at least 17.64 mV at the
-input in its shorter direction (ss_hot_rlow in S6), against the specification's
+every corner in S7. From mid-scale the trim reaches at least 17.64 mV at the
+input in its shorter direction (ss_hot_rlow in S7), against the specification's
 16 mV.
 
 Changes from the ECG original
@@ -226,41 +228,43 @@ source followers ahead of the V-to-I cells. We changed four things.
   lift the bridge common mode by one VGS, which leaves room for the cascoded
   tails of the NMOS cells below them. Every signal-path device keeps
   at least 50 mV of VDS - VDSAT at rest and at ±0.5 V per output side (65.6 mV
-  worst, ss_cold, in S6).
+  worst, ss_cold, in S7).
 * gm boosting of the followers. The plain differential pairs of the original
   become flipped voltage followers, whose local loop divides their 1/gm so that
   the 2/gm term stays far below RS. The NMOS followers sit in isolated p-wells
   tied to their sources, so body effect neither scales the gain nor moves it
   with the common mode.
 * A bridge band of 10 Hz to 10 kHz in place of 0.1 to 200 Hz. The closed-loop
-  bandwidth is 95 to 126 kHz over the corners in S6, so the gain holds to
+  bandwidth (-3 dB from the gain at 1 kHz, ac bench) is 94.7 kHz (ss_hot) to
+  125.9 kHz (ff_hot) over the corners and both common-mode ends in S7, so the
+  gain holds to
   10 kHz. RS and RF are 10 kΩ and 200 kΩ of 5 kΩ units, which keeps their
   thermal noise inside the 40 nV/√Hz budget at 1 kHz.
 * An offset trim. SKY130 mismatch leaves millivolts at the input (up to 4.0 mV
-  over the samples of S6), so a 7-bit current DAC at the summing nodes and a
+  over the samples of S7), so a 7-bit current DAC at the summing nodes and a
   comparator on the outputs trim it at start-up.
 
 Curves
 ------
 
-The curves come from run D1, which ran three benches alone with `signoff sim
-signoff/lepbridge.toml` on the circuit of S6: ac at the five corners and both
-common-mode ends, noise at tt and ss_hot, and cal at tt with two mismatch
-samples. Its figures equal those of S6 at the same corners and samples.
+The curves are drawn by doc/curves.py from the bench files of S7: the ac bench
+at the five corners and both common-mode ends, the noise bench at tt and ss_hot,
+the cal bench at tt with mismatch sample 1, and the trim codes and DC sweeps of
+the model bench at the five corners.
 
 .. figure:: gain_frequency.png
    :width: 100%
 
    Closed-loop gain through 2.5 kΩ arms into 20 pF at the five corners, run
-   D1. The right panel shows the band with the limits of 25.6 and 26.4 dB.
+   S7. The right panel shows the band with the limits of 25.6 and 26.4 dB.
 
 .. figure:: noise_density.png
    :width: 100%
 
    Input-referred noise density from .noise at tt and at ss_hot, the corner
-   with the most noise at 1 kHz, run D1. The bench stops at 1 kHz.
+   with the most noise at 1 kHz, run S7. The bench stops at 1 kHz.
 
-In S6 the largest noise groups at ss_hot are the follower current sources,
+In S7 the largest noise groups at ss_hot are the follower current sources,
 shunts and feedback tails (19.0 nV/√Hz), the input followers (18.5), RS (16.3)
 and the PMOS followers (10.7), out of 35.3 nV/√Hz in all.
 
@@ -268,7 +272,7 @@ and the PMOS followers (10.7), out of 35.3 nV/√Hz in all.
    :width: 100%
 
    Power-up and calibration of the whole circuit with lep_cal in d_cosim, run
-   D1, tt, sample 1. The supplies ramp in 10 µs, rst_n rises at 70 µs, the
+   S7, tt, sample 1. The supplies ramp in 10 µs, rst_n rises at 70 µs, the
    bridge common mode steps from +0.25 V to -0.25 V at 290 µs and a 2 mV
    differential step is applied at 350 µs.
 
@@ -276,8 +280,8 @@ The core layout contains both V-to-I stacks side by side, with the followers,
 shunts and copies of each pair in common centroid, each NMOS follower in its
 own p-well over deep n-well, and one array of forty-two 5 kΩ units with RS in
 the centre, RF around it and a dummy at each end. It measures 1382 × 436 µm,
-has zero DRC errors and matches its schematic (signoff/lep_core.toml on commit
-67477ca).
+has zero DRC errors in Magic and KLayout and matches its schematic
+(signoff/lep_core.toml in S7, SIGNOFF PASS).
 
 .. figure:: layout_lep_core.png
    :width: 100%
@@ -327,8 +331,10 @@ Model
 
 model/lep_amp.sv is a real-number model of lep_afe for records too long for
 the transistors, such as long calibration sequences and linearity. Its output
-is the differential output voltage. Each parameter is fitted to a transistor
-run of lep_afe at the corner under test.
+is the differential output voltage. The model bench (benches/model.py) fits
+every parameter to transistor runs of lep_afe at the corner under test, in the
+same run, and then compares the model in Icarus with an independent transistor
+transient of lep_afe at 1 kHz and 10 kHz (5 mV peak at the input).
 
 .. list-table::
    :header-rows: 1
@@ -338,32 +344,138 @@ run of lep_afe at the corner under test.
      - What it carries
    * - GAIN
      - closed-loop gain at 10 Hz, from .ac
-   * - POLE1_HZ to POLE3_HZ
-     - three real poles fitted to the .ac response up to 300 kHz
+   * - POLE1_HZ, POLE2_HZ
+     - two real poles fitted to the .ac response from 10 Hz to 300 kHz
    * - OFFSET_V
      - input offset at mid-scale with cal low, from .op
    * - TRIM_STEP_V
-     - input offset change per trim code, from .op at several codes
+     - input offset change per trim code, from .op with cal high at codes 0,
+       16, 32 and so on to 112, and 127
    * - CAL_SHIFT_V
      - offset shift of the extra DAC unit while cal is high
    * - CUBIC
-     - cubic term of the DC transfer, from a DC sweep
+     - cubic term of the DC transfer, from a DC sweep of ±25 mV per input arm
    * - NOISE_V_RTHZ
      - input noise density at 1 kHz from .noise, white in the model, with a
        fixed SEED
 
 While cal is high the model takes zero in place of the bridge difference, as
-the followers do on vcm. The fit, the model bench and the rows model_gain and
-model_sndr are pending in S6.
+the followers do on vcm. The fitted figures of S7 at each corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - Gain (dB)
+     - Poles (kHz)
+     - Fit error (dB)
+     - Trim step (µV)
+     - Cubic (1/V²)
+     - Gain error (dB)
+     - SNDR (dB)
+   * - tt
+     - 25.983
+     - 182.0
+     - 0.0033
+     - -310.7
+     - 0.019
+     - 0.0009
+     - 82.2
+   * - ss_cold
+     - 25.986
+     - 174.4
+     - 0.0187
+     - -340.2
+     - 0.397
+     - 0.0049
+     - 71.8
+   * - ss_hot
+     - 25.961
+     - 143.4
+     - 0.0018
+     - -372.9
+     - 0.100
+     - 0.0004
+     - 78.9
+   * - ss_hot_rlow
+     - 25.962
+     - 178.6
+     - 0.0142
+     - -280.0
+     - 0.085
+     - 0.0037
+     - 79.8
+   * - ff_hot
+     - 25.963
+     - 180.4
+     - 0.0121
+     - -284.9
+     - -0.192
+     - 0.0031
+     - 76.4
+
+The two poles of every fit land together, so the response is that of a
+critically damped pair. The fit error is the largest difference between the
+model and the .ac response up to 300 kHz. The gain error (row model_gain,
+at most 0.1 dB) is the larger difference between the model and the
+transistor transient at 1 kHz and 10 kHz. The SNDR (row model_sndr, a stretch
+row, at least 70 dB) is that of the model at 2 Vpp differential output and
+1 kHz over 100 periods, with noise in the band from 10 Hz to 10 kHz; at ss_cold
+its third harmonic from the cubic term (-72 dBc) leaves 1.8 dB of margin.
+
+.. figure:: offset_code.png
+   :width: 100%
+
+   Input offset of lep_afe against the trim code with cal high, from the .op
+   points of the model bench at the five corners, run S7.
+
+.. figure:: dc_transfer.png
+   :width: 100%
+
+   DC transfer of lep_afe from the model bench's sweep, and its deviation from
+   the best straight line, at the five corners, run S7.
+
+A circuit fault moves a model figure. With the planted fault
+dac_reference_double (the DAC's reference drawn at twice its units, so each
+trim unit carries half its current) run F1 ran the model bench at tt
+(`signoff sim signoff/lepbridge.toml model --corner tt` on a copy of commit
+b39eb8e with the fault's patch): the fitted trim step fell from -310.7 µV to
+-155.8 µV and the offset shift of the cal unit from 155.4 µV to 83.9 µV, while
+the gain error stayed at 0.0007 dB, since the model is refitted to the faulty
+circuit. In CI the fault fails trim_span (8.90 mV at ss_hot_rlow in S7).
 
 Calibration logic
 -----------------
 
 lep_cal is simulated as its RTL in d_cosim (Icarus) inside the cal and typ
 benches, with kit buffers between it and the analog blocks, so every
-calibration figure above includes the logic. A self-checking bench around the
-model and a reset test that fails on any unknown output (rows logic_bench and
-logic_reset) check it on its own. The logic is taken through the kit's stock
-OpenROAD flow on sky130_fd_sc_hd and timed at the slow and fast corners with a
-5% derate (rows flow_setup, flow_hold and flow_violations). These rows are
-pending in S6.
+calibration figure above includes the logic.
+
+The logic bench (benches/logic.py with benches/logic_tb.sv) runs lep_cal
+around the model and a comparator latch in Icarus, once on the RTL and once on
+the netlist that Yosys maps to sky130_fd_sc_hd (54 cells), simulated with the
+kit's cell models. It has 72 channels: the offset at both ends of the trim
+range with the smallest and largest step (260 and 400 µV, a little wider than
+the 276 to 367 µV per code of the trim bench), rst_n released at chosen and at
+random phases of the clock, and random offsets, gains and poles from a fixed
+seed, with the comparator offset of 0.834 mV of the comp bench. Each channel
+checks the edge times of cal, strobe and done (done at most 200 µs after the
+release), seven strobes, a trim code that holds while the comparator is
+strobed and after done, and the residual offset against half a step plus the
+comparator offset and the measured unsettled output, referred to the input. A reset test asserts rst_n
+in the middle of a search and checks every output, and any output that is x or
+z at any time counts as unknown. In S7 both runs passed 3602 checks each with
+no failure and no unknown output (rows logic_bench and logic_reset); the
+largest residual used 0.89 of its bound (channel 56). The planted fault
+lsb_trial_skipped, which stops the search one bit early, gives 54 failures in
+S7.
+
+`make sta` and the flow bench take lep_cal through the kit's stock OpenROAD
+flow (OpenROAD-flow-scripts on sky130hd, flow/lep_cal) on a 70 × 70 µm die and
+time it at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V)
+Liberty corners with a 5% derate, with the decision arriving 2 µs after the
+falling clock edge and rst_n timed at a quarter period. In S7 the worst setup
+slack is 197.725 ns (slow) and the worst hold slack 0.286 ns (fast), with no
+routing, DRC or antenna violation (rows flow_setup, flow_hold and
+flow_violations).

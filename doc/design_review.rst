@@ -7,13 +7,18 @@ budgets), and a second time by reading the plan and the specification again.
 Nothing was simulated in either review. The first whole circuit was then
 reviewed from its netlists, waveforms and extra runs at corners outside the
 sign-off set (V1 to V6), and the next two steps of the plan were read against
-the limits and the landed runs by arithmetic (N1 to N4, of which N2 belongs to
-the model). The table keeps every fault that was shown with a concrete case,
-what was done about it, and the run that covers it. Figures quoted here name
-their run. S6 is `signoff run signoff/lepbridge.toml` on commit 67477ca with
-lep_core extracted from its layout and every other block from its schematic;
-X1 is the crossing run of the same design (`make crossings`). A case whose run
-is not in place yet says so and stands on the pending list (signoff/pending).
+the limits and the landed runs by arithmetic (N1 to N4). The table keeps every
+fault that was shown with a concrete case, what was done about it, and the run
+that covers it. Figures quoted here name their run. S6 is `signoff run
+signoff/lepbridge.toml` on commit 67477ca with lep_core extracted from its
+layout and every other block from its schematic; X1 is the crossing run of the
+same design (`make crossings`). S7 is the same whole run on commit b39eb8e, with
+the same circuit and the model, logic and flow benches added; its figures of the
+earlier rows equal those of S6 at the precision printed (gain_low 25.914 dB,
+offset_trimmed 0.164 mV and noise_1k 35.31 nV/rtHz in both, for example). F1 is
+the model bench at tt on a copy of b39eb8e with the planted fault
+dac_reference_double applied (`signoff sim signoff/lepbridge.toml model --corner
+tt`). Every case below has its run in place; signoff/pending is empty.
 
 .. list-table::
    :header-rows: 1
@@ -88,8 +93,15 @@ is not in place yet says so and stands on the pending list (signoff/pending).
      - The CI budget left out typ, the model's transistor runs, the flow, the
        drawn core and the planted faults.
      - minor
-     - Every run is listed in the budget.
-     - The CI wall time of each landing is recorded in the README.
+     - Every run is listed in the budget. The faults are aimed at single rows:
+       the DAC fault runs only trim_span, the logic fault only the logic
+       bench, the CMFB fault only pm_common_mode.
+     - The CI wall time of each landing is recorded in the README, with each
+       bench's time in S7. `make test` took 35 min 35 s in S7 (250 CPU
+       minutes, faults 171 s), above the specification's aim of 30 minutes.
+       The cal and cmrr benches on the extracted core take 85% of the bench
+       time in S7 (12,444 of 14,534 s summed over runs), more than the
+       review's budget foresaw. Nothing was cut to meet the aim.
    * - C1
      - rst_n is asynchronous and may rise inside the flops' recovery window at a
        rising clock edge. If the sequence state advanced while cal stayed low,
@@ -103,7 +115,8 @@ is not in place yet says so and stands on the pending list (signoff/pending).
        the synthesised netlist: a release 1 ps before an edge with cal rising
        there, one with the cal flop held through that edge while the other
        flops leave reset, and one at the edge itself, each giving the right
-       code. The cal bench releases rst_n between edges.
+       code. The cal bench releases rst_n between edges. In S7 the bench had
+       no failure in 7204 checks.
    * - V1
      - Slow transistors at 4.5 V and 125 °C with low poly resistance and
        capacitance were never run. The step gain after calibration there was
@@ -200,6 +213,20 @@ is not in place yet says so and stands on the pending list (signoff/pending).
      - `signoff extract` and `signoff sim signoff/lepbridge.toml stb --corner
        tt` on the extracted core (pm_local 73.95°), then every row of S6 on the
        extracted core. Unit tests give renumbered and swapped netlists.
+   * - N2
+     - A model refitted in the run to a faulty circuit agrees with its own
+       fit, so a comparison with the fit's .ac shows nothing and a planted
+       circuit fault cannot be caught through model_gain.
+     - blocks model_gain's fault
+     - The model bench fits lep_amp at its corner in the run and compares it
+       with an independent transistor transient of lep_afe at 1 kHz and
+       10 kHz. The circuit fault that moves a model figure,
+       dac_reference_double (the DAC's reference at twice its units), is
+       declared against trim_span, the transistor row that it fails.
+     - model_gain at every corner in S7 (0.0049 dB worst, ss_cold). The fault
+       fails trim_span in S7 (8.90 mV at ss_hot_rlow against 16 mV). In F1
+       the fitted trim step falls from -310.7 µV (S7, tt) to -155.8 µV, while
+       model_gain stays met at 0.0007 dB, as the case foresaw.
    * - N3
      - The feedback-tail cascodes sat at -0.13 V of margin at ss_hot with the
        outputs 0.5 V down, and shared their gate with the input-tail cascode.

@@ -40,6 +40,16 @@ def spec_rows(config):
     return rows
 
 
+def benches_without_corners(config):
+    """Names of the benches that a configuration runs at no analog corner."""
+    with open(os.path.join(ROOT, config), "rb") as handle:
+        data = tomllib.load(handle)
+    names = set()
+    for include in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
+        names |= benches_without_corners(include)
+    return names | {bench["name"] for bench in data.get("bench", []) if bench.get("no_corners")}
+
+
 def pending_reasons(path):
     reasons = []
     with open(path) as handle:
@@ -212,6 +222,8 @@ def build_rows(report, run_folder, run_name, config, reasons):
     if not name:
         raise ReportError("the report has no configuration name")
 
+    # signoff files a bench that simulates no corner under tt; the table says so instead
+    cornerless = benches_without_corners(config)
     table = []
     for row in spec_rows(config):
         label = f"``{row['name']}``" + (f", {escape(row['about'])}" if row.get("about") else "")
@@ -264,6 +276,8 @@ def build_rows(report, run_folder, run_name, config, reasons):
                 status = f"unmet, not measured: {escape(text)}"
         else:
             worst, where = measured(row, figure, values)
+            if row["figure"].split(".")[0] in cornerless:
+                where = "no analog corner"
             if status == "unmet" and reason:
                 status = f"unmet, pending: {escape(reason)}"
         source = source_text(run_folder, row["figure"]) if figure is not None else ""

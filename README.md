@@ -41,6 +41,7 @@ built from 5 kΩ res_high_po units.
 | lep_afe | spice/lep_afe.spice | the analog blocks joined by hand |
 | lepbridge | spice/lepbridge.spice | lep_afe with the calibration logic in d_cosim and its kit buffers |
 | lep_cal | rtl/lep_cal.sv | successive-approximation calibration search |
+| lep_amp | model/lep_amp.sv | real-number model of lep_afe, fitted by the model bench at each corner |
 
 Each leaf cell is an xschem schematic drawn by hand, with the reason for each
 size beside the device; doc/sch_*.png are their pictures (`make pictures`). The
@@ -54,19 +55,22 @@ in its own p-well over deep n-well tied to its source, and one array of forty-tw
 
 ## Results
 
-Every figure below comes from run **S6**: `signoff run signoff/lepbridge.toml`
-on commit 67477ca, with lep_core extracted from its layout (capacitance only)
-and every other block simulated from its schematic netlist with estimated wire
-loads. Rows with samples hold over ten fixed-seed mismatch runs at each of the
-five corners (tt, ss_cold, ss_hot, ss_hot_rlow, ff_hot), and rows with a
-common-mode shift at both ends of the bridge range. No figure comes from a model.
+Every figure below comes from run **S7**: `signoff run signoff/lepbridge.toml`
+as `make test` runs it on commit b39eb8e, with lep_core extracted from its
+layout (capacitance only) and every other block simulated from its schematic
+netlist with estimated wire loads. It ended SIGNOFF PASS, and so did
+signoff/lep_core.toml in the same run. Rows with samples hold over ten
+fixed-seed mismatch runs at each of the five corners (tt, ss_cold, ss_hot,
+ss_hot_rlow, ff_hot), and rows with a common-mode shift at both ends of the
+bridge range. Only model_gain and model_sndr come from the model, which the
+model bench fits to the transistors at each corner in the same run.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | gain_low, closed-loop gain 10 Hz to 10 kHz | ≥ 25.6 dB | 25.914 dB | ss_hot, cm -0.25 V | extracted core |
 | gain_high | ≤ 26.4 dB | 25.988 dB | ss_cold, cm -0.25 V | extracted core |
 | offset_trimmed, after calibration | ≤ 0.5 mV | 0.164 mV | ss_hot_rlow, sample 4 | extracted core |
-| offset_untrimmed (reported only) | | 4.0 mV largest | ss_hot | extracted core |
+| offset_untrimmed (reported only) | | 4.0 mV largest | ss_hot, sample 4 | extracted core |
 | cal_time | ≤ 200 µs | 170.04 µs | ss_cold | extracted core |
 | startup | ≤ 40 µs | 0.43 µs | ss_cold | extracted core |
 | function, step gain after calibration | 25.6 to 26.4 dB | 25.917 to 26.011 dB | ss_hot (lowest), ss_cold (highest) | extracted core |
@@ -79,70 +83,87 @@ common-mode shift at both ends of the bridge range. No figure comes from a model
 | supply_current | ≤ 1.2 mA | 0.61 mA | tt | extracted core |
 | typical_run, 1 kHz gain | 25.6 to 26.4 dB | 25.98 dB | tt | extracted core |
 | comparator_offset | ≤ 5 mV | 0.834 mV | ss_hot_rlow | schematic |
-| comparator_offset_design (the project's own bound) | ≤ 2 mV | 0.834 mV | ss_hot_rlow | schematic |
 | trim_span | ≥ 16 mV | 17.64 mV | ss_hot_rlow | extracted core |
+| model_gain, model against a transistor transient at 1 and 10 kHz | ≤ 0.1 dB | 0.0049 dB | ss_cold | model fitted to the extracted core |
+| model_sndr, 2 Vpp at 1 kHz (stretch) | ≥ 70 dB | 71.8 dB | ss_cold | model fitted to the extracted core |
+| logic_bench, failures of the logic bench | 0 | 0 of 7204 checks | no analog corner | RTL and gate level |
+| logic_reset, unknown outputs | 0 | 0 | no analog corner | RTL and gate level |
+| flow_setup, 5% derate | ≥ 0 ns | 197.725 ns | slow Liberty corner | OpenROAD |
+| flow_hold, 5% derate | ≥ 0 ns | 0.286 ns | fast Liberty corner | OpenROAD |
+| flow_violations | 0 | 0 | | OpenROAD |
+| comparator_offset_design (the project's own bound) | ≤ 2 mV | 0.834 mV | ss_hot_rlow | schematic |
 | headroom_design, least VDS - VDSAT (the project's own bound) | ≥ 50 mV | 65.6 mV | ss_cold (CMFB tail) | extracted core |
 | loop_gain_design, differential loop gain (the project's own bound) | ≥ 43 dB | 58.5 dB | ss_hot | extracted core |
-| model_gain, model_sndr | | not measured | | the model is not built |
-| logic_bench, logic_reset | | not measured | | the logic command bench is not built |
-| flow_setup, flow_hold, flow_violations | | not measured | | the flow is not built |
 
 "Extracted core" means that lep_core is its extraction and the other blocks are
 schematics; signoff's own table calls such a mixed run "on the schematic",
 because not every block is drawn. The comparator bench simulates lep_comp, lep_ls
-and lep_bias alone. The standard deviation of the step gain over the ten samples
-is 0.022 to 0.023 dB at each corner. The noise bench prints each budget group
-beside the total; at ss_hot in S6 the largest are the follower sources, shunts
-and feedback tails (19.0 nV/√Hz), the input followers (18.5), RS (16.3) and the
-PMOS followers (10.7).
+and lep_bias alone. The noise bench prints each budget group beside the total;
+at ss_hot in S7 the largest are the follower sources, shunts and feedback tails
+(19.0 nV/√Hz), the input followers (18.5), RS (16.3) and the PMOS followers
+(10.7). doc/datasheet.rst gives the model's fitted figures at every corner, the
+logic bench's cases and the flow's corners; doc/summary_table.rst is the table
+of S7 as doc/summary_table.py writes it from the run's report.
 
 signoff/lep_core.toml signs off the drawn core alone: zero DRC errors in Magic
 and KLayout, an LVS match, extraction, and the row core_gain (the ratio of the
 input-cell to the feedback-cell transconductance with the summing nodes held,
-26.007 to 26.018 dB at tt, ss_hot and ff_cold against 25.6 to 26.4 dB). Its
-last run on commit 67477ca ended SIGNOFF PASS. The core is 1382 × 436 µm.
+26.007 to 26.018 dB at tt, ss_hot and ff_cold against 25.6 to 26.4 dB). It
+ended SIGNOFF PASS in S7. The core is 1382 × 436 µm.
 
 The four crossings that the sign-off corners leave out (ff at 4.5 V and
 125 °C, ff at 5.5 V and -40 °C with high resistance, sf at 4.5 V and 125 °C, fs
 at 4.5 V and -40 °C) were run once outside CI as run X1 (`make crossings` on
-the circuit of S6): every row was met there, the closest being noise at
-34.0 nV/√Hz (sf_hot) and the trim span at 17.78 mV (ff at 4.5 V). The
-figures are in doc/design_review.rst, case N4.
+the circuit of commit 67477ca, which S7 simulates unchanged): every row was met
+there, the closest being noise at 34.0 nV/√Hz (sf_hot) and the trim span at
+17.78 mV (ff at 4.5 V). The figures are in doc/design_review.rst, case N4.
 
-Two planted faults are caught in CI: a CMFB degeneration string wired in
-parallel in lep_omir (row pm_common_mode, signoff/lepbridge.toml) and an input
-follower drawn without its isolated well (LVS, signoff/lep_core.toml). Every row
-not met and every part not built yet stands in signoff/pending with its reason.
-The model, the logic command bench, the flow and their two planted faults are
-not built yet.
+Four planted faults are caught in CI, each a patch in tests/faults that
+signoff applies to a copy: a CMFB degeneration string wired in parallel in
+lep_omir (fails pm_common_mode, 39.6° at ss_cold in S7), the DAC's reference
+drawn at twice its units (fails trim_span, 8.90 mV at ss_hot_rlow in S7, and
+halves the model's fitted trim step, run F1 in doc/datasheet.rst), a search
+that skips its last trial in lep_cal (fails logic_bench, 54 failures in S7),
+and an input follower drawn without its isolated well (fails LVS,
+signoff/lep_core.toml). signoff/pending is empty: every row of the
+specification is built and met in S7.
 
 ### CPU time
 
-Run time of each bench in S6, summed over its runs (one thread per ngspice run,
-wall seconds of each run from its files):
+Run time of each bench in S7, summed over its runs (one ngspice run per job;
+wall seconds of each run from the times of its files, with eight jobs at once):
 
 | Bench | What it runs | Runs | s |
 |---|---|---|---|
-| ac | .ac of lep_afe through 2.5 kΩ arms into 20 pF, gain against common mode | 10 | 129 |
-| stb | differential, common-mode and four follower loop gains | 10 | 225 |
-| headroom | VDS - VDSAT of every signal-path device at rest and at ±0.5 V per side | 10 | 116 |
-| noise | .noise by group, 0.1 Hz to 1 kHz | 5 | 34 |
-| trim | codes 0, 64 and 127 with the inputs on vcm | 5 | 92 |
-| comp | comparator trip point by a 14-step binary search | 50 | 259 |
-| cmrr | trim search by alterparam, then .ac at 50 Hz | 100 | 3,419 |
-| cal | power-up and calibration of lepbridge with lep_cal in d_cosim | 50 | 4,665 |
-| typ | cal run followed by one period of 1 kHz and the supply current | 1 | 152 |
+| ac | .ac of lep_afe through 2.5 kΩ arms into 20 pF, gain against common mode | 10 | 225 |
+| stb | differential, common-mode and four follower loop gains | 10 | 279 |
+| headroom | VDS - VDSAT of every signal-path device at rest and at ±0.5 V per side | 10 | 145 |
+| noise | .noise by group, 0.1 Hz to 1 kHz | 5 | 43 |
+| trim | codes 0, 64 and 127 with the inputs on vcm | 5 | 97 |
+| comp | comparator trip point by a 14-step binary search | 50 | 265 |
+| cmrr | trim search by alterparam, then .ac at 50 Hz | 100 | 4,546 |
+| cal | power-up and calibration of lepbridge with lep_cal in d_cosim | 50 | 7,898 |
+| typ | cal run followed by one period of 1 kHz and the supply current | 1 | 212 |
+| model | fit of lep_amp (.ac, DC sweep, .op at nine codes, .noise), two transistor transients, Icarus | 5 | 709 |
+| logic | Yosys, then Icarus on the RTL and on the gates | 1 | 5 |
+| flow | OpenROAD-flow-scripts on lep_cal, two cores | 1 | 110 |
 
-S6 took 24 min 2 s of wall time with seven cores (154 CPU minutes). The
-extracted core triples the run time of the cal and cmrr benches against the
-schematic. The CI wall time of each landing is recorded below, as measured in a
-fresh clone on this machine (8 cores).
+S7 took 35 min 35 s of wall time for `make test` in a fresh clone (250 CPU
+minutes), of which 33 min 50 s were `signoff run signoff/lepbridge.toml`
+(spec 1,858 s, faults 171 s). That is above the specification's aim of 30
+minutes; the cal and cmrr benches on the extracted core take 85% of the bench
+time, and nothing was cut to meet the aim. Every ngspice run has one thread
+(signoff's start-up file sets num_threads=1). A cal run at tt alone, outside
+the run with the same setting, took 130 s of wall time; with eight jobs at once
+in S7 a cal run took 158 s on average. The CI wall time of each landing is recorded below, as
+measured in a fresh clone on this machine (8 cores).
 
 | Landing | .ci/run wall time |
 |---|---|
 | d52eaba, `bash .ci/run` in a fresh clone with an empty HOME, before landing | 6 min 39 s |
 | 2d9b193, `bash .ci/run` in a fresh clone beside ../shared with an empty HOME and CI=true, before landing (162 CPU minutes; figures equal to S6) | 23 min 19 s |
 | e08e0c2, the same, before landing (196 CPU minutes; figures equal to S6) | 28 min 15 s |
+| b39eb8e, `make test` in a fresh clone with an empty HOME (run S7, 250 CPU minutes) | 35 min 35 s |
 
 ## Use
 
