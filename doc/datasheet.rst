@@ -360,7 +360,9 @@ transient of lep_afe at 1 kHz and 10 kHz (5 mV peak at the input).
        fixed SEED
 
 While cal is high the model takes zero in place of the bridge difference, as
-the followers do on vcm. The fitted figures of S7 at each corner:
+the followers do on vcm. The fitted figures of S7 at each corner (`make model`
+in a fresh clone of commit 262cbba printed the same table, and `make sta` the
+same slacks):
 
 .. list-table::
    :header-rows: 1

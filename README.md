@@ -164,6 +164,7 @@ measured in a fresh clone on this machine (8 cores).
 | 2d9b193, `bash .ci/run` in a fresh clone beside ../shared with an empty HOME and CI=true, before landing (162 CPU minutes; figures equal to S6) | 23 min 19 s |
 | e08e0c2, the same, before landing (196 CPU minutes; figures equal to S6) | 28 min 15 s |
 | b39eb8e, `make test` in a fresh clone with an empty HOME (run S7, 250 CPU minutes) | 35 min 35 s |
+| 262cbba, `bash .ci/run` in a fresh clone beside ../shared with an empty HOME and CI=true, before landing (229 CPU minutes; figures equal to S7) | 32 min 13 s |
 
 ## Use
 
