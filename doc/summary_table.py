@@ -26,28 +26,28 @@ class ReportError(Exception):
     pass
 
 
-def spec_rows(config):
-    """Every [[spec]] of a configuration, its included files first, with the file it came from."""
+def config_files(config):
+    """(file, parsed TOML) of a configuration and every file it includes, included files first."""
     with open(os.path.join(ROOT, config), "rb") as handle:
         data = tomllib.load(handle)
     includes = data.get("include", [])
     if isinstance(includes, str):
         includes = [includes]
-    rows = []
+    files = []
     for include in includes:
-        rows += spec_rows(include)
-    rows += [dict(row, source_file=config) for row in data.get("spec", [])]
-    return rows
+        files += config_files(include)
+    return files + [(config, data)]
+
+
+def spec_rows(config):
+    """Every [[spec]] of a configuration, its included files first, with the file it came from."""
+    return [dict(row, source_file=path) for path, data in config_files(config) for row in data.get("spec", [])]
 
 
 def benches_without_corners(config):
     """Names of the benches that a configuration runs at no analog corner."""
-    with open(os.path.join(ROOT, config), "rb") as handle:
-        data = tomllib.load(handle)
-    names = set()
-    for include in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
-        names |= benches_without_corners(include)
-    return names | {bench["name"] for bench in data.get("bench", []) if bench.get("no_corners")}
+    return {bench["name"] for _, data in config_files(config) for bench in data.get("bench", [])
+            if bench.get("no_corners")}
 
 
 def pending_reasons(path):
