@@ -349,8 +349,9 @@ transient of lep_afe at 1 kHz and 10 kHz (5 mV peak at the input).
    * - OFFSET_V
      - input offset at mid-scale with cal low, from .op
    * - TRIM_STEP_V
-     - input offset change per trim code, from .op with cal high at codes 0,
-       16, 32 and so on to 112, and 127
+     - input offset change per trim code, from .op with cal high at codes 0
+       and 127 (the bench also takes the codes between, every 16, for the
+       curve below)
    * - CAL_SHIFT_V
      - offset shift of the extra DAC unit while cal is high
    * - CUBIC
@@ -418,8 +419,8 @@ same slacks):
      - 76.4
 
 The two poles of every fit land together, so the response is that of a
-critically damped pair. The fit error is the largest difference between the
-model and the .ac response up to 300 kHz. The gain error (row model_gain,
+critically damped pair. The fit error is the largest difference in magnitude
+between the model and the .ac response from 10 Hz to 20 kHz. The gain error (row model_gain,
 at most 0.1 dB) is the larger difference between the model and the
 transistor transient at 1 kHz and 10 kHz. The SNDR (row model_sndr, a stretch
 row, at least 70 dB) is that of the model at 2 Vpp differential output and
