@@ -108,7 +108,7 @@ of S7 as doc/summary_table.py writes it from the run's report.
 signoff/lep_core.toml signs off the drawn core alone: zero DRC errors in Magic
 and KLayout, an LVS match, extraction, and the row core_gain (the ratio of the
 input-cell to the feedback-cell transconductance with the summing nodes held,
-26.007 to 26.018 dB at tt, ss_hot and ff_cold against 25.6 to 26.4 dB). It
+26.007 to 26.018 dB in S7 at tt, ss_hot and ff_cold against 25.6 to 26.4 dB). It
 ended SIGNOFF PASS in S7. The core is 1382 × 436 µm.
 
 The four crossings that the sign-off corners leave out (ff at 4.5 V and
