@@ -102,7 +102,9 @@ tt`). Every case below has its run in place; signoff/pending is empty.
        The cal and cmrr benches on the extracted core take 85% of the bench
        time in S7 (12,444 of 14,534 s summed over runs), more than the
        review's budget foresaw. `.ci/run` on commit 262cbba in a fresh clone
-       took 32 min 13 s (229 CPU minutes). Nothing was cut to meet the aim.
+       took 32 min 13 s (229 CPU minutes), and on commit 3afb915 29 min 2 s
+       (204 CPU minutes) with the same benches, so the whole run sits at the
+       aim, a few minutes either side. Nothing was cut to meet the aim.
    * - C1
      - rst_n is asynchronous and may rise inside the flops' recovery window at a
        rising clock edge. If the sequence state advanced while cal stayed low,

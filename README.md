@@ -149,14 +149,16 @@ wall seconds of each run from the times of its files, with eight jobs at once):
 | flow | OpenROAD-flow-scripts on lep_cal, two cores | 1 | 110 |
 
 S7 took 35 min 35 s of wall time for `make test` in a fresh clone (250 CPU
-minutes), of which 33 min 50 s were `signoff run signoff/lepbridge.toml`
-(spec 1,858 s, faults 171 s). That is above the specification's aim of 30
-minutes; the cal and cmrr benches on the extracted core take 85% of the bench
-time, and nothing was cut to meet the aim. Every ngspice run has one thread
-(signoff's start-up file sets num_threads=1). A cal run at tt alone, outside
-the run with the same setting, took 130 s of wall time; with eight jobs at once
-in S7 a cal run took 158 s on average. The CI wall time of each landing is recorded below, as
-measured in a fresh clone on this machine (8 cores).
+minutes), of which 33 min 50 s were `signoff run signoff/lepbridge.toml` (spec
+1,858 s, faults 171 s). That is above the specification's aim of 30 minutes, and
+the two later runs of `.ci/run` below took 32 min 13 s and 29 min 2 s, so the
+whole run sits near the aim; the cal and cmrr benches on the extracted core take
+85% of the bench time, and nothing was cut to meet the aim. Every ngspice run
+has one thread (signoff's start-up file sets num_threads=1). A cal run at tt
+alone, outside the run with the same setting, took 130 s of wall time; with
+eight jobs at once in S7 a cal run took 158 s on average. The CI wall time of
+each landing is recorded below, as measured in a fresh clone on this machine (8
+cores).
 
 | Landing | .ci/run wall time |
 |---|---|
@@ -165,6 +167,7 @@ measured in a fresh clone on this machine (8 cores).
 | e08e0c2, the same, before landing (196 CPU minutes; figures equal to S6) | 28 min 15 s |
 | b39eb8e, `make test` in a fresh clone with an empty HOME (run S7, 250 CPU minutes) | 35 min 35 s |
 | 262cbba, `bash .ci/run` in a fresh clone beside ../shared with an empty HOME and CI=true, before landing (229 CPU minutes; figures equal to S7) | 32 min 13 s |
+| 3afb915, the same, before landing (204 CPU minutes; figures equal to S7) | 29 min 2 s |
 
 ## Use
 
