@@ -51,7 +51,7 @@ test: all unit logic
 layout: netlists build/layout/lep_core.gds
 	signoff run signoff/lep_core.toml --only drc,lvs,pex --out build/layout/checks
 
-build/layout/lep_core.gds: layout/lep_core.tcl
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 	@test -s $@

@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
-"""Writes doc/layout_lep_core.png from the drawn core (run with $PYTHON_EXE, which has klayout)."""
+"""Writes doc/layout_CELL.png from a drawn block (run with $PYTHON_EXE, which has klayout)."""
 import os
 import sys
 
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "layout", "lep_core.gds")
-PNG = os.path.join(ROOT, "doc", "layout_lep_core.png")
 
 # layer, datatype, colour: wells, diffusion, poly, resistor marker, metals, MIM
 LAYERS = [
@@ -18,14 +16,16 @@ LAYERS = [
 ]
 
 
-def main():
-    if not os.path.exists(GDS):
-        print(f"layout_png: {GDS} is missing, run make layout first", file=sys.stderr)
+def main(cell):
+    gds = os.path.join(ROOT, "build", "layout", f"{cell}.gds")
+    png = os.path.join(ROOT, "doc", f"layout_{cell}.png")
+    if not os.path.exists(gds):
+        print(f"layout_png: {gds} is missing, run make layout first", file=sys.stderr)
         return 1
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.load_layout(GDS, True)
+    view.load_layout(gds, True)
     view.clear_layers()
     for layer, datatype, colour, name in LAYERS:
         props = lay.LayerPropertiesNode()
@@ -37,10 +37,16 @@ def main():
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(PNG, 1600, 560)
-    print(PNG)
+    box = view.box()
+    width = 1600
+    height = max(200, min(1600, int(width * box.height() / box.width())))
+    view.save_image(png, width, height)
+    print(png)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    if len(sys.argv) != 2:
+        print("usage: layout_png.py CELL", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(main(sys.argv[1]))
