@@ -29,6 +29,7 @@ Cdone done 0 5f
 Vhalf half 0 {dvdd/2}
 
 .control
+save v(outp) v(outn) v(done) v(half) v(dvdd) v(xdut.dec) v(xdut.cal) v(xdut.strobe) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5) v(xdut.trim6)
 tran 50n 390u
 let vo = v(outp)-v(outn)
 let vc = (v(outp)+v(outn))/2
@@ -76,7 +77,16 @@ foreach node trim0 trim1 trim2 trim3 trim4 trim5 trim6
   let bit = bit*2
 end
 
-print startup_us offset_raw_mv done_us offset_high_mv offset_low_mv offset_mv gain_db code
+* dec drives a 1.8 V kit buffer, so it must stay within 0.1 V of its rails
+meas tran dec_top max v(xdut.dec) from=10u to=390u
+meas tran dec_bottom min v(xdut.dec) from=10u to=390u
+meas tran dvdd_level find v(dvdd) at=380u
+let dec_excursion_mv = -dec_bottom*1000
+if (dec_top-dvdd_level)*1000 gt dec_excursion_mv
+  let dec_excursion_mv = (dec_top-dvdd_level)*1000
+end
+
+print startup_us offset_raw_mv done_us offset_high_mv offset_low_mv offset_mv gain_db code dec_excursion_mv
 
 * calibration waveforms for the datasheet
 let trim_code = 0*v(half)

@@ -94,9 +94,16 @@ def simulate(work, name, sources, options):
     run(["iverilog"] + options + ["-o", program] + sources,
         os.path.join(work, f"{name}_compile.log"), work)
     run(["vvp", "-n", program], log, work)
+    return read_log(log)
 
-    with open(log) as handle:
-        lines = handle.read().splitlines()
+
+def read_log(log):
+    """Counts and channel results of one testbench log, which must end in its summary line."""
+    try:
+        with open(log) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {log}: {error}")
     summary = SUMMARY.match(lines[-1]) if lines else None
     if not summary:
         raise BenchError(f"{log} does not end in its summary line")
@@ -118,6 +125,8 @@ def simulate(work, name, sources, options):
                     channels.append(tuple(float(match.group(index)) for index in (3, 4, 6)))
                 except ValueError:
                     raise BenchError(f"{log}: cannot read '{line}'")
+        elif line.startswith("channel "):
+            raise BenchError(f"{log}: cannot read '{line}'")
     passed, failed = int(summary.group(1)), int(summary.group(2))
     if set(counts) != {"checks", "failures", "unknown_outputs"}:
         raise BenchError(f"{log} lacks some of its counts")

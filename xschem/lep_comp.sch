@@ -9,7 +9,7 @@ C {iopin.sym} 60 -100 0 1 {name=p1 lab=outp}
 C {iopin.sym} 580 -100 0 0 {name=p2 lab=outn}
 C {iopin.sym} 1000 450 0 1 {name=p3 lab=clk_hv}
 C {iopin.sym} -200 250 0 1 {name=p4 lab=en_hv}
-C {iopin.sym} 4060 0 0 0 {name=p5 lab=dec}
+C {iopin.sym} 4160 0 0 0 {name=p5 lab=dec}
 C {iopin.sym} -200 30 0 1 {name=p6 lab=ib_comp}
 C {iopin.sym} 3960 -600 0 0 {name=p7 lab=dvdd}
 C {iopin.sym} -200 -600 0 1 {name=p8 lab=vdda}
@@ -59,6 +59,7 @@ N 3420 600 3620 600 {lab=vss}
 N 3620 600 3740 600 {lab=vss}
 N 3740 600 3880 600 {lab=vss}
 N 3880 600 3980 600 {lab=vss}
+N 3980 600 4120 600 {lab=vss}
 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 100 0 1 {name=MB1 W=10 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {reference diode,
@@ -534,7 +535,8 @@ N 3840 0 3840 250 {lab=q_b}
 N 3880 -220 3880 0 {lab=dec}
 N 3880 0 3880 220 {lab=dec}
 N 3880 0 3980 0 {lab=dec}
-N 3980 0 4060 0 {lab=dec}
+N 3980 0 4120 0 {lab=dec}
+N 4120 0 4160 0 {lab=dec}
 N 3880 -280 3880 -300 {lab=dvdd}
 N 3880 -300 3880 -600 {lab=dvdd}
 N 3880 -250 3890 -250 {lab=dvdd}
@@ -550,3 +552,10 @@ T {wire load
 estimate} 3995 115 0 0 0.2 0.2 {}
 N 3980 0 3980 50 {lab=dec}
 N 3980 110 3980 600 {lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4120 80 0 0 {name=CDEC W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {0.2 pF holds the 5 V edge of
+q_b, coupled through the gate-drain
+capacitance of MO1 and MO2, to
+under 0.1 V beyond the rails} 4135 115 0 0 0.2 0.2 {}
+N 4120 0 4120 50 {lab=dec}
+N 4120 110 4120 600 {lab=vss}
