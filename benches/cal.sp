@@ -85,6 +85,9 @@ let dec_excursion_mv = -dec_bottom*1000
 if (dec_top-dvdd_level)*1000 gt dec_excursion_mv
   let dec_excursion_mv = (dec_top-dvdd_level)*1000
 end
+if dec_excursion_mv lt 0
+  let dec_excursion_mv = 0
+end
 
 print startup_us offset_raw_mv done_us offset_high_mv offset_low_mv offset_mv gain_db code dec_excursion_mv
 

@@ -7,9 +7,10 @@ through the run's own gain (onoise over inoise) and summed in quadrature into
 the groups of the noise budget. The groups must add up to the total, or the
 table was not read in full and the script fails.
 
-lep_core may be an extraction whose devices are renumbered, so its devices are
-grouped by their terminal nets in the run's netlist (cells.spice), which keep
-their names; the other blocks are grouped by instance name.
+lep_core, lep_sf and lep_omir may be extractions whose devices are renumbered,
+so their devices are grouped by their terminal nets in the run's netlist
+(cells.spice), which keep their names; the other blocks are grouped by
+instance name.
 """
 import math
 import os
@@ -21,27 +22,27 @@ from spice_netlist import devices, subcircuit
 GROUP_NAMES = ["rs", "rf", "input_switches", "pmos_followers", "input_followers", "copies",
                "diode_loads", "follower_sources_shunts_tails", "output_mirrors_cmfb", "dac", "other"]
 
-# blocks outside lep_core: first match wins on the instance path below the bench
+# blocks grouped by instance name: first match wins on the path below the bench
 GROUPS = [
-    ("input_switches", r"\.xsf\.xmsw[pn]$"),
-    ("pmos_followers", r"\.xsf\."),
-    ("diode_loads", r"\.xomir\.(xmd|xrd)"),
-    ("output_mirrors_cmfb", r"\.xomir\."),
     ("dac", r"\.xdac\."),
     ("other", r"."),
 ]
-CORE_PATH = re.compile(r"^\.xdut\.xcore\.(?P<instance>[^.]+)$")
+
+# blocks grouped by terminal nets, by their instance names in lep_afe
+NET_GROUPED = {"xcore": "lep_core", "xsf": "lep_sf", "xomir": "lep_omir"}
+BLOCK_PATH = re.compile(r"^\.xdut\.(?P<block>xcore|xsf|xomir)\.(?P<instance>[^.]+)$")
 CORE_PORTS = {"sfp", "sfn", "outp", "outn", "sump", "sumn", "rfmid", "ibp_core", "ibn_core",
               "vdda", "vss"}
+OMIR_PORTS = {"sump", "sumn", "outp", "outn", "rfmid", "vocm", "ibp_omir", "ibn_omir", "vdda", "vss"}
 
 MOS = re.compile(r"^onoise\.m\.(?P<path>.+)\.msky130_fd_pr__[a-z0-9_]+$")
 RES = re.compile(r"^onoise_r\.(?P<path>.+)\.x0\.(?P<part>rbody|rhead)$")
 LINE = re.compile(r"^\s*(?P<name>\S+)\s*=\s*(?P<value>\S+)\s*$")
 
 
-def core_devices(netlist):
-    """Return [(instance, kind, nets)] of subcircuit lep_core; kind is n, p or r."""
-    lines, start, end = subcircuit(netlist, "lep_core")
+def block_devices(netlist, cell="lep_core"):
+    """Return [(instance, kind, nets)] of a subcircuit; kind is n, p or r."""
+    lines, start, end = subcircuit(netlist, cell)
     return [(fields[0].lower(), kind, [word.lower() for word in fields[1:3 if kind == "r" else 5]])
             for _, fields, kind in devices(lines, start, end)]
 
@@ -156,6 +157,71 @@ def core_groups(cell_devices):
     return groups
 
 
+def sf_groups(cell_devices):
+    """Return {instance: group} for lep_sf: the series input switches are the PMOS
+    on cal_hv with a diffusion on inp or inn, and every other device belongs to the
+    PMOS followers and their sources."""
+    groups = {}
+    for instance, kind, nets in cell_devices:
+        switch = kind == "p" and nets[1] == "cal_hv" and {nets[0], nets[2]} & {"inp", "inn"}
+        groups[instance] = "input_switches" if switch else "pmos_followers"
+    if list(groups.values()).count("input_switches") < 2:
+        raise ValueError("lep_sf: input switches not found by their nets")
+    return groups
+
+
+def omir_groups(cell_devices):
+    """Return {instance: group} for lep_omir.
+
+    The diode cascodes are the NMOS with a diffusion on sump or sumn, the diodes
+    the NMOS with their gates there whose diffusion meets a cascode's far side,
+    and the diodes' degeneration the resistors reached from their other
+    diffusion through nets that only resistors touch. Every other device belongs
+    to the output mirrors and the CMFB.
+    """
+    at = {}
+    for instance, kind, nets in cell_devices:
+        for net in set(nets):
+            at.setdefault(net, []).append((instance, kind, nets))
+    summing = {"sump", "sumn"}
+    groups = {}
+    cascode_far = set()
+    for instance, kind, nets in cell_devices:
+        if kind == "n" and {nets[0], nets[2]} & summing:
+            groups[instance] = "diode_loads"
+            cascode_far.add(nets[2] if nets[0] in summing else nets[0])
+    diode_sources = set()
+    for instance, kind, nets in cell_devices:
+        if kind == "n" and nets[1] in summing and {nets[0], nets[2]} & cascode_far:
+            groups[instance] = "diode_loads"
+            diode_sources.add(nets[2] if nets[0] in cascode_far else nets[0])
+    if len(cascode_far) < 2 or len(diode_sources) < 2:
+        raise ValueError("lep_omir: diode loads not found by their nets")
+
+    todo, seen = list(diode_sources), set(diode_sources)
+    while todo:
+        net = todo.pop()
+        for instance, kind, nets in at.get(net, []):
+            if kind != "r" or instance in groups:
+                continue
+            groups[instance] = "diode_loads"
+            for neighbour in nets:
+                if neighbour not in seen and neighbour not in OMIR_PORTS and \
+                        all(k == "r" for _, k, _ in at[neighbour]):
+                    seen.add(neighbour)
+                    todo.append(neighbour)
+    for instance, _, _ in cell_devices:
+        groups.setdefault(instance, "output_mirrors_cmfb")
+    return groups
+
+
+def block_groups(netlist):
+    """Return {block instance: {device instance: group}} for the net-grouped blocks."""
+    return {"xcore": core_groups(block_devices(netlist, "lep_core")),
+            "xsf": sf_groups(block_devices(netlist, "lep_sf")),
+            "xomir": omir_groups(block_devices(netlist, "lep_omir"))}
+
+
 def read_table(path):
     values = {}
     with open(path) as table:
@@ -170,10 +236,11 @@ def read_table(path):
     return values
 
 
-def group_noise(values, core=None):
+def group_noise(values, blocks=None):
     """Return (groups in V^2/Hz at the input, total at the input, devices with no figure).
 
-    `core` maps each lep_core instance to its group; a core device missing from it fails.
+    `blocks` maps each net-grouped block (xcore, xsf, xomir) to {instance: group};
+    a device of such a block missing from it fails.
 
     The kit gives some fully-on 5 V NMOS devices a noise of nan. Those are counted
     and left out; the sum check in main() then shows whether they mattered.
@@ -196,11 +263,13 @@ def group_noise(values, core=None):
             invalid += 1
             continue
         path = "." + match["path"]
-        inside = CORE_PATH.match(path)
+        inside = BLOCK_PATH.match(path)
         if inside:
-            if core is None or inside["instance"] not in core:
-                raise ValueError(f"lep_core device {inside['instance']} is not in the netlist")
-            group = core[inside["instance"]]
+            known = (blocks or {}).get(inside["block"], {})
+            if inside["instance"] not in known:
+                raise ValueError(f"{NET_GROUPED[inside['block']]} device {inside['instance']} "
+                                 "is not in the netlist")
+            group = known[inside["instance"]]
         else:
             group = next(group for group, pattern in GROUPS if re.search(pattern, path))
         groups[group] += (value / gain) ** 2
@@ -216,8 +285,8 @@ def main():
     table = os.path.join(folder, "noise_devices.txt")
     try:
         with open(os.path.join(folder, "cells.spice")) as handle:
-            core = core_groups(core_devices(handle.read()))
-        groups, total, invalid = group_noise(read_table(table), core)
+            blocks = block_groups(handle.read())
+        groups, total, invalid = group_noise(read_table(table), blocks)
     except (OSError, ValueError) as error:
         print(f"noise_groups: {error}", file=sys.stderr)
         return 1

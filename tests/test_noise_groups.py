@@ -66,7 +66,42 @@ EXPECTED = {
     "xmtcfp1": "follower_sources_shunts_tails", "xmtfp1": "follower_sources_shunts_tails",
     "xrtfp1": "follower_sources_shunts_tails", "xmpref": "other", "xrpref": "other",
 }
-CORE = noise_groups.core_groups(noise_groups.core_devices(CELLS))
+CORE = noise_groups.core_groups(noise_groups.block_devices(CELLS))
+
+SF_CELL = f""".subckt lep_sf inp inn vcm cal_hv sfp sfn ib_sf vdda vss
+XMSWP inp cal_hv gp gp {PFET}
+XMSWN gn cal_hv inn gn {PFET}
+XMSHP gp cal_hv vcm vss {NFET}
+XMFP vss gp sfp sfp {PFET}
+XMSRCP c1 ib_sf s1 vdda {PFET}
+XRSP_1 s1 vdda vss {RES}
+.ends
+"""
+SF_EXPECTED = {"xmswp": "input_switches", "xmswn": "input_switches", "xmshp": "pmos_followers",
+               "xmfp": "pmos_followers", "xmsrcp": "pmos_followers", "xrsp_1": "pmos_followers"}
+
+OMIR_CELL = f""".subckt lep_omir sump sumn outp outn rfmid vocm ibp_omir ibn_omir vdda vss
+XMDCP sump ibn_omir dcp vss {NFET}
+XMDP dcp sump dp2 vss {NFET}
+XRDP_2 vss rdp1 vss {RES}
+XRDP_1 rdp1 dp2 vss {RES}
+XMDCN dcn ibn_omir sumn vss {NFET}
+XMDN dn2 sumn dcn vss {NFET}
+XRDN_1 dn2 vss vss {RES}
+XMOCN outp ibn_omir ocn vss {NFET}
+XMON ocn sumn on2 vss {NFET}
+XRON_1 on2 vss vss {RES}
+XMA1 al1 rfmid as1 vss {NFET}
+XRDEG_1 as1 as2 vss {RES}
+.ends
+"""
+OMIR_EXPECTED = {"xmdcp": "diode_loads", "xmdp": "diode_loads", "xrdp_2": "diode_loads",
+                 "xrdp_1": "diode_loads", "xmdcn": "diode_loads", "xmdn": "diode_loads",
+                 "xrdn_1": "diode_loads", "xmocn": "output_mirrors_cmfb", "xmon": "output_mirrors_cmfb",
+                 "xron_1": "output_mirrors_cmfb", "xma1": "output_mirrors_cmfb",
+                 "xrdeg_1": "output_mirrors_cmfb"}
+NETLIST = CELLS + SF_CELL + OMIR_CELL
+BLOCKS = noise_groups.block_groups(NETLIST)
 
 
 def renumbered(text):
@@ -96,7 +131,7 @@ class CoreGroups(unittest.TestCase):
 
     def test_renumbered_extraction_gives_the_same_groups(self):
         cells = renumbered(CELLS)
-        groups = noise_groups.core_groups(noise_groups.core_devices(cells))
+        groups = noise_groups.core_groups(noise_groups.block_devices(cells))
         names = [line.split()[0].lower() for line in CELLS.splitlines()
                  if line.startswith("X") and "lep_other" not in line]
         core = CELLS[CELLS.index(".subckt lep_core"):]
@@ -114,23 +149,64 @@ class CoreGroups(unittest.TestCase):
                 fields[1], fields[3] = fields[3], fields[1]
             return " ".join(fields)
         cells = "\n".join(swap(line) for line in CELLS.splitlines()) + "\n"
-        self.assertEqual(noise_groups.core_groups(noise_groups.core_devices(cells)), EXPECTED)
+        self.assertEqual(noise_groups.core_groups(noise_groups.block_devices(cells)), EXPECTED)
 
     def test_follower_with_its_well_elsewhere_fails(self):
         with self.assertRaises(ValueError):
-            noise_groups.core_groups(noise_groups.core_devices(CELLS.replace("sfp xp xp", "sfp xp vss")))
+            noise_groups.core_groups(noise_groups.block_devices(CELLS.replace("sfp xp xp", "sfp xp vss")))
 
     def test_missing_follower_fails(self):
         with self.assertRaises(ValueError):
-            noise_groups.core_groups(noise_groups.core_devices(CELLS.replace(" sfn xn xn", " gx xn xn")))
+            noise_groups.core_groups(noise_groups.block_devices(CELLS.replace(" sfn xn xn", " gx xn xn")))
 
     def test_missing_cell_fails(self):
         with self.assertRaises(ValueError):
-            noise_groups.core_devices(CELLS.replace("lep_core", "lep_elsewhere"))
+            noise_groups.block_devices(CELLS.replace("lep_core", "lep_elsewhere"))
 
     def test_cell_without_end_fails(self):
         with self.assertRaises(ValueError):
-            noise_groups.core_devices(CELLS[:CELLS.rindex(".ends")])
+            noise_groups.block_devices(CELLS[:CELLS.rindex(".ends")])
+
+
+class SfAndOmirGroups(unittest.TestCase):
+
+    def test_known_answers(self):
+        self.assertEqual(BLOCKS["xsf"], SF_EXPECTED)
+        self.assertEqual(BLOCKS["xomir"], OMIR_EXPECTED)
+
+    def test_renumbered_extraction_gives_the_same_groups(self):
+        for cell, expected, grouping, name in ((SF_CELL, SF_EXPECTED, noise_groups.sf_groups, "lep_sf"),
+                                               (OMIR_CELL, OMIR_EXPECTED, noise_groups.omir_groups, "lep_omir")):
+            groups = grouping(noise_groups.block_devices(renumbered(cell), name))
+            names = [line.split()[0].lower() for line in cell.splitlines() if line.startswith("X")]
+            self.assertEqual(sorted(groups.values()), sorted(expected[n] for n in names))
+            self.assertEqual(groups, {f"x{k}": expected[n] for k, n in enumerate(names)})
+
+    def test_switches_missing_fail(self):
+        with self.assertRaises(ValueError):
+            noise_groups.sf_groups(noise_groups.block_devices(SF_CELL.replace("cal_hv gp", "vss gp"), "lep_sf"))
+
+    def test_diodes_missing_fail(self):
+        cell = OMIR_CELL.replace("XMDP dcp sump", "XMDP dcp vss").replace("XMDN dn2 sumn", "XMDN dn2 vss")
+        with self.assertRaises(ValueError):
+            noise_groups.omir_groups(noise_groups.block_devices(cell, "lep_omir"))
+
+    def test_sf_device_missing_from_netlist_fails(self):
+        rows = dict(consistent(20.0, [(MOS, 200e-9), (RS1, 120e-9)]))
+        rows["onoise.m.xdut.xsf.x99.msky130_fd_pr__pfet_g5v0d10v5"] = 1e-9
+        with self.assertRaises(ValueError):
+            noise_groups.group_noise(rows, BLOCKS)
+
+    def test_sf_and_omir_noise_land_in_their_groups(self):
+        switch = "onoise.m.xdut.xsf.xmswp.msky130_fd_pr__pfet_g5v0d10v5"
+        diode_res = "onoise_r.xdut.xomir.xrdp_1.x0.rbody"
+        mirror = "onoise.m.xdut.xomir.xmon.msky130_fd_pr__nfet_g5v0d10v5"
+        rows = dict(consistent(10.0, [(MOS, 100e-9), (RS1, 10e-9), (switch, 30e-9),
+                                      (diode_res, 20e-9), (mirror, 40e-9)]))
+        groups, _, _ = noise_groups.group_noise(rows, BLOCKS)
+        self.assertAlmostEqual(math.sqrt(groups["input_switches"]), 3e-9, delta=1e-13)
+        self.assertAlmostEqual(math.sqrt(groups["diode_loads"]), 2e-9, delta=1e-13)
+        self.assertAlmostEqual(math.sqrt(groups["output_mirrors_cmfb"]), 4e-9, delta=1e-13)
 
 
 class GroupNoise(unittest.TestCase):
@@ -138,7 +214,7 @@ class GroupNoise(unittest.TestCase):
     def test_known_answer(self):
         gain = 20.0
         rows = consistent(gain, [(MOS, 200e-9), (RS1, 120e-9), (RS2, 160e-9), (RF, 40e-9)])
-        groups, total, invalid = noise_groups.group_noise(dict(rows), CORE)
+        groups, total, invalid = noise_groups.group_noise(dict(rows), BLOCKS)
         self.assertEqual(invalid, 0)
         self.assertAlmostEqual(math.sqrt(groups["input_followers"]), 10e-9, delta=1e-12)
         self.assertAlmostEqual(math.sqrt(groups["rs"]), 10e-9, delta=1e-12)
@@ -151,14 +227,14 @@ class GroupNoise(unittest.TestCase):
         for order in (1, -1):
             devices = [(MOS, 300e-9), (RS1, 100e-9)][::order]
             rows = dict(consistent(10.0, devices if devices[0][0] == MOS else devices[::-1]))
-            groups, _, _ = noise_groups.group_noise(rows, CORE)
+            groups, _, _ = noise_groups.group_noise(rows, BLOCKS)
             self.assertGreater(groups["input_followers"], groups["rs"])
             self.assertAlmostEqual(math.sqrt(groups["input_followers"]) / math.sqrt(groups["rs"]), 3.0, places=6)
 
     def test_nan_device_is_counted_and_left_out(self):
         rows = dict(consistent(20.0, [(MOS, 200e-9), (RS1, 200e-9)]))
         rows["onoise.m.xdut.xcomp.xmi3.msky130_fd_pr__nfet_g5v0d10v5"] = float("nan")
-        groups, _, invalid = noise_groups.group_noise(rows, CORE)
+        groups, _, invalid = noise_groups.group_noise(rows, BLOCKS)
         self.assertEqual(invalid, 1)
         self.assertEqual(groups["other"], 0.0)
 
@@ -166,19 +242,19 @@ class GroupNoise(unittest.TestCase):
         rows = dict(consistent(20.0, [(MOS, 1e-7), (RS1, 1e-7)]))
         del rows["inoise_spectrum"]
         with self.assertRaises(ValueError):
-            noise_groups.group_noise(rows, CORE)
+            noise_groups.group_noise(rows, BLOCKS)
 
     def test_no_devices_fails(self):
         with self.assertRaises(ValueError):
-            noise_groups.group_noise({"onoise_spectrum": 1e-6, "inoise_spectrum": 5e-8}, CORE)
+            noise_groups.group_noise({"onoise_spectrum": 1e-6, "inoise_spectrum": 5e-8}, BLOCKS)
 
     def test_core_device_missing_from_netlist_fails(self):
         rows = dict(consistent(20.0, [(MOS, 200e-9), (RS1, 120e-9)]))
         rows["onoise.m.xdut.xcore.xm9.msky130_fd_pr__nfet_g5v0d10v5"] = 1e-9
         with self.assertRaises(ValueError):
-            noise_groups.group_noise(rows, CORE)
+            noise_groups.group_noise(rows, BLOCKS)
 
-    def run_script(self, text, cells=CELLS):
+    def run_script(self, text, cells=NETLIST):
         with tempfile.TemporaryDirectory() as folder:
             if text is not None:
                 with open(os.path.join(folder, "noise_devices.txt"), "w") as handle:
