@@ -7,10 +7,12 @@ CONFIG := signoff/lepbridge.toml
 
 CELLS := lep_sf lep_core lep_omir lep_bias lep_dac lep_comp lep_ls
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := lep_core lep_sf lep_omir
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all netlists rtl typ cal crossings pictures unit test layout model sta clean
 
-all: netlists rtl build/layout/lep_core.gds
+all: netlists rtl $(LAYOUTS)
 
 -include mk/logic.mk mk/model.mk mk/flow.mk
 
@@ -47,9 +49,11 @@ test: all unit logic
 	  signoff run $$config || exit 1; \
 	done
 
-# core cell layout, drawn by a Magic script, then its DRC, LVS and extraction
-layout: netlists build/layout/lep_core.gds
-	signoff run signoff/lep_core.toml --only drc,lvs,pex --out build/layout/checks
+# the drawn blocks, each by its Magic script, then their DRC, LVS and extraction
+layout: netlists $(LAYOUTS)
+	@for cell in $(DRAWN); do \
+	  signoff run signoff/$$cell.toml --only drc,lvs,pex --out build/layout/checks_$$cell || exit 1; \
+	done
 
 build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	@mkdir -p build/layout
@@ -66,10 +70,10 @@ crossings: all
 # schematic and layout pictures, then the curves and summary table of a whole
 # signoff run, e.g. make pictures RUN_NAME=S7 (curves.py needs matplotlib)
 pictures: RUN_FOLDER ?= build/signoff/lepbridge
-pictures: build/layout/lep_core.gds
+pictures: $(LAYOUTS)
 	@test -n "$(RUN_NAME)" || { echo "pictures: give RUN_NAME, the name of the run in $(RUN_FOLDER)" >&2; exit 1; }
 	bash doc/schematics.sh
-	$${PYTHON_EXE:-python3} doc/layout_png.py
+	@for cell in $(DRAWN); do $${PYTHON_EXE:-python3} doc/layout_png.py $$cell || exit 1; done
 	python3 doc/curves.py $(RUN_FOLDER) $(RUN_NAME)
 	python3 doc/summary_table.py $(RUN_FOLDER) $(RUN_NAME)
 

@@ -35,9 +35,7 @@ N -540 -250 -530 -250 {lab=sfp}
 N -530 -250 -360 -250 {lab=sfp}
 N -540 -180 -530 -180 {lab=sfp}
 N -530 -180 -530 -250 {lab=sfp}
-N -360 -250 -360 -220 {lab=sfp}
 N -360 -250 -200 -250 {lab=sfp}
-N -360 -160 -360 0 {lab=vss}
 N -540 -150 -540 0 {lab=vss}
 N 540 -640 540 -600 {lab=vdda}
 N 540 -540 540 -500 {lab=srcn1}
@@ -50,9 +48,7 @@ N 540 -250 530 -250 {lab=sfn}
 N 530 -250 360 -250 {lab=sfn}
 N 540 -180 530 -180 {lab=sfn}
 N 530 -180 530 -250 {lab=sfn}
-N 360 -250 360 -220 {lab=sfn}
 N 360 -250 200 -250 {lab=sfn}
-N 360 -160 360 0 {lab=vss}
 N 540 -150 540 0 {lab=vss}
 N -1060 -100 -960 -100 {lab=inp}
 N -960 -100 -960 -120 {lab=inp}
@@ -65,8 +61,6 @@ N -950 -150 -950 -180 {lab=gp}
 N -820 -180 -820 -120 {lab=gp}
 N -820 -90 -720 -90 {lab=vss}
 N -820 -60 -900 -60 {lab=vcm}
-N -640 -180 -640 -150 {lab=gp}
-N -640 -90 -640 0 {lab=vss}
 N -1060 -150 -1000 -150 {lab=cal_hv}
 N 1060 -100 960 -100 {lab=inn}
 N 960 -100 960 -120 {lab=inn}
@@ -79,8 +73,6 @@ N 950 -150 950 -180 {lab=gn}
 N 820 -180 820 -120 {lab=gn}
 N 820 -90 720 -90 {lab=vss}
 N 820 -60 900 -60 {lab=vcm}
-N 640 -180 640 -150 {lab=gn}
-N 640 -90 640 0 {lab=vss}
 C {ipin.sym} -1060 -100 0 0 {name=p1 lab=inp}
 C {ipin.sym} 1060 -100 0 1 {name=p2 lab=inn}
 C {iopin.sym} -900 -60 0 1 {name=p3 lab=vcm}
@@ -94,7 +86,7 @@ C {iopin.sym} -1100 0 0 1 {name=p10 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -570 0 0 {name=RREF1 L=19.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -20 -570 0 0 {name=l1 lab=vss}
 T {reference, 10 uA at 0.2 V} 120 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -20 -470 0 0 {name=MREF W=80 L=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -20 -470 0 0 {name=MREF W=80 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 110 -470 0 1 {name=l2 lab=vdda}
 T {diode, a quarter of each
 source at the same density} 180 -480 0 0 0.2 0.2 {}
@@ -107,21 +99,19 @@ VDS in the slow, hot, low-R corner} 120 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -540 -570 0 0 {name=RSP[4:1] L=19.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -560 -570 0 0 {name=l4 lab=vss}
 T {5 kOhm, 0.2 V at 40 uA} -420 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -520 -470 0 1 {name=MSRCP W=320 L=4 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -520 -470 0 1 {name=MSRCP W=320 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -660 -470 0 0 {name=l5 lab=vdda}
 T {follower source, 40 uA,
 W/L 80 for a low overdrive} -480 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -520 -350 0 1 {name=MCASP W=160 L=2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -520 -350 0 1 {name=MCASP W=160 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -660 -350 0 0 {name=l6 lab=vdda}
 T {cascode, 0.1 V overdrive} -480 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -560 -180 0 0 {name=MFP W=3200 L=1 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -560 -180 0 0 {name=MFP W=3200 L=1 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {follower, well on its source,
 short for headroom at 4.5 V,
 3200 um2 for flicker} -525 -130 0 0 0.2 0.2 {}
-C {capa.sym} -360 -190 0 0 {name=CWP m=1 value=15f}
-T {wire load estimate} -345 -140 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -980 -150 0 0 {name=MSWP W=40 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -980 -150 0 0 {name=MSWP W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {series switch, under 150 Ohm at 2.25 V
 for low thermal noise} -1040 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -840 -90 0 0 {name=MSHP W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -129,21 +119,17 @@ C {lab_pin.sym} -860 -90 0 0 {name=l7 lab=cal_hv}
 C {lab_pin.sym} -720 -90 0 1 {name=l8 lab=vss}
 T {shunt to vcm
 during calibration} -800 -45 0 0 0.2 0.2 {}
-C {capa.sym} -640 -120 0 0 {name=CGP m=1 value=10f}
-T {wire load estimate} -625 -70 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po_0p35.sym} 540 -570 0 1 {name=RSN[4:1] L=19.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 560 -570 0 1 {name=l9 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 -470 0 0 {name=MSRCN W=320 L=4 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 -470 0 0 {name=MSRCN W=320 L=4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 660 -470 0 1 {name=l10 lab=vdda}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 -350 0 0 {name=MCASN W=160 L=2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 -350 0 0 {name=MCASN W=160 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 660 -350 0 1 {name=l11 lab=vdda}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -180 0 1 {name=MFN W=3200 L=1 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {capa.sym} 360 -190 0 0 {name=CWN m=1 value=15f}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -150 0 1 {name=MSWN W=40 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -180 0 1 {name=MFN W=3200 L=1 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -150 0 1 {name=MSWN W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1000 -150 0 1 {name=l12 lab=cal_hv}
 C {lab_pin.sym} 860 -90 0 1 {name=l13 lab=cal_hv}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 -90 0 1 {name=MSHN W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 -90 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 900 -60 0 1 {name=l15 lab=vcm}
-C {capa.sym} 640 -120 0 0 {name=CGN m=1 value=10f}
