@@ -36,8 +36,8 @@ def main(cell):
         props.dither_pattern = 5
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
+    box = view.active_cellview().layout().top_cell().dbbox()
     view.zoom_fit()
-    box = view.box()
     width = 1600
     height = max(200, min(1600, int(width * box.height() / box.width())))
     view.save_image(png, width, height)

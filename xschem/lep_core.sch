@@ -86,7 +86,7 @@ N 280 180 260 180 {lab=vss}
 C {lab_pin.sym} 260 180 0 0 {name=l20 lab=vss}
 T {60 kOhm, 0.6 V at 10 uA} 460 160 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 -250 0 0 {name=M1P W=1000 L=14 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 -250 0 0 {name=M1P W=1000 L=14 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 900 -250 960 -250 {lab=sfp}
 N 1000 -380 1000 -280 {lab=yp}
 N 1000 -220 1000 -190 {lab=xp}
@@ -153,12 +153,12 @@ T {six in parallel,
 a sixth of the shunt,
 2.85 um wide units
 for the copy ratio} 2510 -790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2340 -620 0 1 {name=M3P W=2400 L=4 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2340 -620 0 1 {name=M3P W=2400 L=4 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 2320 -620 2290 -620 {lab=vdda}
 C {lab_pin.sym} 2290 -620 0 0 {name=l37 lab=vdda}
 N 2320 -590 2320 -530 {lab=c3p}
 T {copy, N = 6} 2380 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 -500 0 0 {name=M3CP W=240 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 -500 0 0 {name=M3CP W=240 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 2280 -500 2260 -500 {lab=ibp_core}
 C {lab_pin.sym} 2260 -500 0 0 {name=l38 lab=ibp_core}
 N 2320 -500 2350 -500 {lab=vdda}
@@ -176,13 +176,13 @@ T {5 kOhm, 0.05 V, keeps the
 follower drain above its
 source at 4.5 V, 2.85 um
 wide like the copy units} 2920 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2740 -620 0 0 {name=M2P W=400 L=4 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2740 -620 0 0 {name=M2P W=400 L=4 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 2760 -620 2790 -620 {lab=vdda}
 C {lab_pin.sym} 2790 -620 0 1 {name=l42 lab=vdda}
 N 2760 -590 2760 -530 {lab=c2p}
 T {shunt, 10 uA, wide for a
 low VSG, 1600 um2 for flicker} 2920 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2780 -500 0 1 {name=M2CP W=40 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2780 -500 0 1 {name=M2CP W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 2800 -500 2820 -500 {lab=ibp_core}
 C {lab_pin.sym} 2820 -500 0 1 {name=l43 lab=ibp_core}
 N 2760 -500 2730 -500 {lab=vdda}
@@ -211,14 +211,14 @@ C {lab_wire.sym} 3300 -70 0 0 {name=l48 lab=tap}
 C {sky130_fd_pr/res_high_po_2p85.sym} 3500 -120 3 1 {name=RS2 L=42.6 model=res_high_po_2p85 spiceprefix=X mult=1}
 N 3500 -140 3500 -160 {lab=vss}
 C {lab_pin.sym} 3500 -160 0 1 {name=l49 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3280 0 0 0 {name=MTC W=120 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3280 0 0 0 {name=MTC W=120 L=1 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 3260 0 3240 0 {lab=ibn_core}
 C {lab_pin.sym} 3240 0 0 0 {name=l50 lab=ibn_core}
 N 3300 0 3330 0 {lab=vss}
 C {lab_pin.sym} 3330 0 0 1 {name=l51 lab=vss}
 N 3300 30 3300 90 {lab=tail1}
 T {input tail cascode} 3580 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3280 120 0 0 {name=MT W=120 L=2 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3280 120 0 0 {name=MT W=120 L=2 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 3260 120 3240 120 {lab=nb}
 C {lab_pin.sym} 3240 120 0 0 {name=l52 lab=nb}
 N 3300 120 3330 120 {lab=vss}
@@ -249,13 +249,13 @@ T {5 kOhm, 0.05 V, keeps the
 follower drain above its
 source at 4.5 V, 2.85 um
 wide like the copy units} 3680 -800 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3860 -620 0 1 {name=M2N W=400 L=4 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3860 -620 0 1 {name=M2N W=400 L=4 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 3840 -620 3810 -620 {lab=vdda}
 C {lab_pin.sym} 3810 -620 0 0 {name=l58 lab=vdda}
 N 3840 -590 3840 -530 {lab=c2n}
 T {shunt, 10 uA, wide for a
 low VSG, 1600 um2 for flicker} 3680 -650 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3820 -500 0 0 {name=M2CN W=40 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3820 -500 0 0 {name=M2CN W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 3800 -500 3780 -500 {lab=ibp_core}
 C {lab_pin.sym} 3780 -500 0 0 {name=l59 lab=ibp_core}
 N 3840 -500 3870 -500 {lab=vdda}
@@ -273,12 +273,12 @@ T {six in parallel,
 a sixth of the shunt,
 2.85 um wide units
 for the copy ratio} 4090 -790 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4260 -620 0 0 {name=M3N W=2400 L=4 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4260 -620 0 0 {name=M3N W=2400 L=4 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 4280 -620 4310 -620 {lab=vdda}
 C {lab_pin.sym} 4310 -620 0 1 {name=l62 lab=vdda}
 N 4280 -590 4280 -530 {lab=c3n}
 T {copy, N = 6} 4220 -700 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4300 -500 0 1 {name=M3CN W=240 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4300 -500 0 1 {name=M3CN W=240 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 4320 -500 4340 -500 {lab=ibp_core}
 C {lab_pin.sym} 4340 -500 0 1 {name=l63 lab=ibp_core}
 N 4280 -500 4250 -500 {lab=vdda}
@@ -332,7 +332,7 @@ T {14 pF sets the follower loop
 crossover under the pole of
 the 14000 um2 follower
 at its source} 4800 -340 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5620 -250 0 1 {name=M1N W=1000 L=14 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5620 -250 0 1 {name=M1N W=1000 L=14 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 5640 -250 5700 -250 {lab=sfn}
 N 5600 -380 5600 -280 {lab=yn}
 N 5600 -220 5600 -190 {lab=xn}
@@ -387,13 +387,13 @@ T {six in parallel,
 a sixth of the shunt,
 1.41 um wide units
 for the copy ratio} 7270 -790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7100 -620 0 1 {name=M3FP W=480 L=8 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7100 -620 0 1 {name=M3FP W=480 L=8 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 7080 -620 7050 -620 {lab=vdda}
 C {lab_pin.sym} 7050 -620 0 0 {name=l90 lab=vdda}
 N 7080 -590 7080 -530 {lab=c3fp}
 T {copy, N = 6, 3840 um2,
 the ratio sets the gain} 7140 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7060 -500 0 0 {name=M3CFP W=240 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7060 -500 0 0 {name=M3CFP W=240 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 7040 -500 7020 -500 {lab=ibp_core}
 C {lab_pin.sym} 7020 -500 0 0 {name=l91 lab=ibp_core}
 N 7080 -500 7110 -500 {lab=vdda}
@@ -409,13 +409,13 @@ N 7500 -770 7480 -770 {lab=vss}
 C {lab_pin.sym} 7480 -770 0 0 {name=l94 lab=vss}
 T {20 kOhm, 0.2 V at 10 uA,
 1.41 um wide like the copy} 7680 -790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7500 -620 0 0 {name=M2FP W=80 L=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7500 -620 0 0 {name=M2FP W=80 L=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 7520 -620 7550 -620 {lab=vdda}
 C {lab_pin.sym} 7550 -620 0 1 {name=l95 lab=vdda}
 N 7520 -590 7520 -530 {lab=c2fp}
 T {shunt, 10 uA, 640 um2
 to match the copy} 7680 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7540 -500 0 1 {name=M2CFP W=40 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7540 -500 0 1 {name=M2CFP W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 7560 -500 7580 -500 {lab=ibp_core}
 C {lab_pin.sym} 7580 -500 0 1 {name=l96 lab=ibp_core}
 N 7520 -500 7490 -500 {lab=vdda}
@@ -432,7 +432,7 @@ C {lab_wire.sym} 6400 -380 0 0 {name=l98 lab=yfp}
 N 6200 -120 7520 -120 {lab=xfp}
 C {lab_wire.sym} 7400 -120 0 0 {name=l99 lab=xfp}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6680 0 0 0 {name=MTCFP1 W=40 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6680 0 0 0 {name=MTCFP1 W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 6700 -120 6700 -30 {lab=xfp}
 N 6660 0 6640 0 {lab=ibn_core}
 C {lab_pin.sym} 6640 0 0 0 {name=l100 lab=ibn_core}
@@ -440,7 +440,7 @@ N 6700 0 6730 0 {lab=vss}
 C {lab_pin.sym} 6730 0 0 1 {name=l101 lab=vss}
 N 6700 30 6700 90 {lab=tailfp1a}
 T {feedback tail cascode} 6860 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6680 120 0 0 {name=MTFP1 W=80 L=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6680 120 0 0 {name=MTFP1 W=80 L=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 6660 120 6640 120 {lab=nb}
 C {lab_pin.sym} 6640 120 0 0 {name=l102 lab=nb}
 N 6700 120 6730 120 {lab=vss}
@@ -460,14 +460,14 @@ N 6680 280 6660 280 {lab=vss}
 C {lab_pin.sym} 6660 280 0 0 {name=l107 lab=vss}
 T {60 kOhm, 0.6 V at 10 uA} 6885 260 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7180 0 0 0 {name=MTCFP2 W=40 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7180 0 0 0 {name=MTCFP2 W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 7200 -120 7200 -30 {lab=xfp}
 N 7160 0 7140 0 {lab=ibn_core}
 C {lab_pin.sym} 7140 0 0 0 {name=l108 lab=ibn_core}
 N 7200 0 7230 0 {lab=vss}
 C {lab_pin.sym} 7230 0 0 1 {name=l109 lab=vss}
 N 7200 30 7200 90 {lab=tailfp2a}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7180 120 0 0 {name=MTFP2 W=80 L=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7180 120 0 0 {name=MTFP2 W=80 L=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 7160 120 7140 120 {lab=nb}
 C {lab_pin.sym} 7140 120 0 0 {name=l110 lab=nb}
 N 7200 120 7230 120 {lab=vss}
@@ -508,13 +508,13 @@ N 8700 -770 8720 -770 {lab=vss}
 C {lab_pin.sym} 8720 -770 0 1 {name=l121 lab=vss}
 T {20 kOhm, 0.2 V at 10 uA,
 1.41 um wide like the copy} 8520 -790 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 8700 -620 0 1 {name=M2FN W=80 L=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 8700 -620 0 1 {name=M2FN W=80 L=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 8680 -620 8650 -620 {lab=vdda}
 C {lab_pin.sym} 8650 -620 0 0 {name=l122 lab=vdda}
 N 8680 -590 8680 -530 {lab=c2fn}
 T {shunt, 10 uA, 640 um2
 to match the copy} 8520 -650 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 8660 -500 0 0 {name=M2CFN W=40 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 8660 -500 0 0 {name=M2CFN W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 8640 -500 8620 -500 {lab=ibp_core}
 C {lab_pin.sym} 8620 -500 0 0 {name=l123 lab=ibp_core}
 N 8680 -500 8710 -500 {lab=vdda}
@@ -532,13 +532,13 @@ T {six in parallel,
 a sixth of the shunt,
 1.41 um wide units
 for the copy ratio} 8930 -790 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 9100 -620 0 0 {name=M3FN W=480 L=8 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 9100 -620 0 0 {name=M3FN W=480 L=8 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 9120 -620 9150 -620 {lab=vdda}
 C {lab_pin.sym} 9150 -620 0 1 {name=l126 lab=vdda}
 N 9120 -590 9120 -530 {lab=c3fn}
 T {copy, N = 6, 3840 um2,
 the ratio sets the gain} 9060 -700 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 9140 -500 0 1 {name=M3CFN W=240 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 9140 -500 0 1 {name=M3CFN W=240 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 9160 -500 9180 -500 {lab=ibp_core}
 C {lab_pin.sym} 9180 -500 0 1 {name=l127 lab=ibp_core}
 N 9120 -500 9090 -500 {lab=vdda}
@@ -580,7 +580,7 @@ T {feedback follower,
 noise refers
 through RS/RF} 9840 -290 0 1 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9520 0 0 1 {name=MTCFN1 W=40 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9520 0 0 1 {name=MTCFN1 W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 9500 -120 9500 -30 {lab=xfn}
 N 9540 0 9560 0 {lab=ibn_core}
 C {lab_pin.sym} 9560 0 0 1 {name=l138 lab=ibn_core}
@@ -588,7 +588,7 @@ N 9500 0 9470 0 {lab=vss}
 C {lab_pin.sym} 9470 0 0 0 {name=l139 lab=vss}
 N 9500 30 9500 90 {lab=tailfn1a}
 T {feedback tail cascode} 9340 -10 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9520 120 0 1 {name=MTFN1 W=80 L=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9520 120 0 1 {name=MTFN1 W=80 L=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 9540 120 9560 120 {lab=nb}
 C {lab_pin.sym} 9560 120 0 1 {name=l140 lab=nb}
 N 9500 120 9470 120 {lab=vss}
@@ -608,14 +608,14 @@ N 9520 280 9540 280 {lab=vss}
 C {lab_pin.sym} 9540 280 0 1 {name=l145 lab=vss}
 T {60 kOhm, 0.6 V at 10 uA} 9315 260 0 1 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9020 0 0 1 {name=MTCFN2 W=40 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9020 0 0 1 {name=MTCFN2 W=40 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 9000 -120 9000 -30 {lab=xfn}
 N 9040 0 9060 0 {lab=ibn_core}
 C {lab_pin.sym} 9060 0 0 1 {name=l146 lab=ibn_core}
 N 9000 0 8970 0 {lab=vss}
 C {lab_pin.sym} 8970 0 0 0 {name=l147 lab=vss}
 N 9000 30 9000 90 {lab=tailfn2a}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9020 120 0 1 {name=MTFN2 W=80 L=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 9020 120 0 1 {name=MTFN2 W=80 L=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 9040 120 9060 120 {lab=nb}
 C {lab_pin.sym} 9060 120 0 1 {name=l148 lab=nb}
 N 9000 120 8970 120 {lab=vss}
