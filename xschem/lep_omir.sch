@@ -56,7 +56,6 @@ N -760 -710 -760 -660 {lab=outn}
 N -760 -660 -760 -590 {lab=outn}
 N -760 -660 -600 -660 {lab=outn}
 N -600 -660 -500 -660 {lab=outn}
-N -600 -600 -600 -200 {lab=vss}
 N -760 -560 -660 -560 {lab=vss}
 N -760 -530 -760 -490 {lab=op1}
 N -760 -460 -660 -460 {lab=vss}
@@ -79,7 +78,6 @@ N 760 -710 760 -660 {lab=outp}
 N 760 -660 760 -590 {lab=outp}
 N 760 -660 600 -660 {lab=outp}
 N 600 -660 500 -660 {lab=outp}
-N 600 -600 600 -200 {lab=vss}
 N 760 -560 660 -560 {lab=vss}
 N 760 -530 760 -490 {lab=on1}
 N 760 -460 660 -460 {lab=vss}
@@ -106,7 +104,6 @@ N 290 -790 250 -790 {lab=vcmfb}
 N 250 -810 250 -790 {lab=vcmfb}
 N 250 -790 250 -590 {lab=vcmfb}
 N 290 -790 340 -790 {lab=vcmfb}
-N 340 -790 340 -760 {lab=vcmfb}
 N 400 -560 290 -560 {lab=vocm}
 N 250 -560 150 -560 {lab=vss}
 N 250 -530 250 -490 {lab=as2}
@@ -185,14 +182,12 @@ C {lab_pin.sym} -1120 -330 0 0 {name=l28 lab=vss}
 
 C {sky130_fd_pr/res_high_po_0p35.sym} -760 -930 0 0 {name=RUPN_1 L=19.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -780 -930 0 0 {name=l29 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -740 -840 0 1 {name=MUPN W=120 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -740 -840 0 1 {name=MUPN W=120 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -880 -840 0 0 {name=l30 lab=vdda}
 C {lab_pin.sym} -720 -840 0 1 {name=l31 lab=vcmfb}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -740 -740 0 1 {name=MUPCN W=120 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -740 -740 0 1 {name=MUPCN W=120 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -880 -740 0 0 {name=l32 lab=vdda}
 C {lab_pin.sym} -720 -740 0 1 {name=l33 lab=ibp_omir}
-C {capa.sym} -600 -630 0 0 {name=CON m=1 value=20f}
-T {wire load estimate} -585 -605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -780 -560 0 0 {name=MOCP W=160 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -800 -560 0 0 {name=l34 lab=ibn_omir}
 C {lab_pin.sym} -660 -560 0 1 {name=l35 lab=vss}
@@ -228,16 +223,15 @@ divided by (1 + gm R) squared} 1260 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 760 -930 0 1 {name=RUPP_1 L=19.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 780 -930 0 1 {name=l48 lab=vss}
 T {20 kOhm, 0.6 V at 30 uA} 830 -965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -840 0 0 {name=MUPP W=120 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -840 0 0 {name=MUPP W=120 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 880 -840 0 1 {name=l49 lab=vdda}
 C {lab_pin.sym} 720 -840 0 0 {name=l50 lab=vcmfb}
 T {pull-up, six times the CMFB load,
 W/L 60 for a low overdrive} 890 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -740 0 0 {name=MUPCP W=120 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 740 -740 0 0 {name=MUPCP W=120 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 880 -740 0 1 {name=l51 lab=vdda}
 C {lab_pin.sym} 720 -740 0 0 {name=l52 lab=ibp_omir}
 T {pull-up cascode} 890 -720 0 0 0.2 0.2 {}
-C {capa.sym} 600 -630 0 0 {name=COP m=1 value=20f}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 -560 0 1 {name=MOCN W=160 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 800 -560 0 1 {name=l53 lab=ibn_omir}
 C {lab_pin.sym} 660 -560 0 0 {name=l54 lab=vss}
@@ -289,9 +283,6 @@ C {lab_pin.sym} 150 -840 0 0 {name=l80 lab=vdda}
 C {lab_pin.sym} 340 -790 0 1 {name=l81 lab=vcmfb}
 T {CMFB load mirrored
 to the pull-ups} 420 -850 0 0 0.2 0.2 {}
-C {capa.sym} 340 -730 0 0 {name=CFB m=1 value=20f}
-C {lab_pin.sym} 340 -700 0 1 {name=l82 lab=vss}
-T {wire load estimate} 395 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 270 -560 0 1 {name=MA2 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 150 -560 0 0 {name=l83 lab=vss}
 T {CMFB pair, reference side} 300 -610 0 0 0.2 0.2 {}
