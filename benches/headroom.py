@@ -4,8 +4,9 @@
 lep_afe is solved at its operating point with the bridge at rest and with a
 differential input that drives each output 0.5 V up and 0.5 V down. The devices
 are every 5 V MOS of lep_sf, lep_core and lep_omir except the calibration
-switches, found in the netlist by model and terminal nets, so an extracted cell
-with renumbered devices is read the same way as its schematic.
+switches and the layout's shorted dummies, found in the netlist by model and
+terminal nets, so an extracted cell with renumbered devices is read the same
+way as its schematic.
 """
 import math
 import os
@@ -66,7 +67,10 @@ def find_devices(netlist, cell):
 
 
 def signal_path(devices):
-    return [device for device in devices if device[2][1] not in SWITCH_GATES]
+    """Every device but the calibration switches and the layout's dummies, whose
+    drain and source are one net, so they carry no current and have no headroom."""
+    return [device for device in devices
+            if device[2][1] not in SWITCH_GATES and device[2][0] != device[2][2]]
 
 
 def control_body(blocks):

@@ -44,6 +44,12 @@ class FindDevices(unittest.TestCase):
         devices = headroom.signal_path(headroom.find_devices(NETLIST, "lep_sf"))
         self.assertEqual([device[0] for device in devices], ["xmfp"])
 
+    def test_shorted_dummies_are_left_out(self):
+        devices = [("x0", "p", ("vdda", "vdda", "vdda", "vdda")),
+                   ("x1", "n", ("d1", "g1", "s1", "vss")),
+                   ("x2", "n", ("vss", "nb", "vss", "vss"))]
+        self.assertEqual([device[0] for device in headroom.signal_path(devices)], ["x1"])
+
     def test_missing_cell_fails(self):
         with self.assertRaises(ValueError):
             headroom.find_devices(NETLIST, "lep_bias")

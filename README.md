@@ -46,12 +46,19 @@ built from 5 kΩ res_high_po units.
 Each leaf cell is an xschem schematic drawn by hand, with the reason for each
 size beside the device; doc/sch_*.png are their pictures (`make pictures`). The
 netlists are built from the schematics by `make netlists` with the kit's
-xschemrc and are not committed. lep_core is also drawn, by the Magic script
-layout/lep_core.tcl (`make layout`): both V-to-I stacks side by side with the
-followers, shunts and copies of each pair in common centroid, each NMOS follower
-in its own p-well over deep n-well tied to its source, and one array of forty-two
-5 kΩ units with RS in the centre, RF around it and a dummy at each end
-(doc/layout_lep_core.png). Every bench simulates its extraction.
+xschemrc and are not committed. The three blocks of the signal path are also
+drawn, each by a short Magic script in layout/ (`make layout`) that places its
+device groups at chosen coordinates and draws each net as a few wires, with the
+painting helpers of layout/paint.tcl:
+
+| Block | Floorplan | Size |
+|---|---|---|
+| lep_core | two mirrored halves about the RS/RF array, input cell above feedback cell, sump/sumn leaving at the top and outp/outn entering at the bottom; copies and shunts of each cell in common centroid; each NMOS follower in its own p-well over deep n-well tied to its source; RS and the tail tap at the centre of the array, a dummy at each end | 756.8 × 274.4 µm |
+| lep_sf | the PMOS followers in four n-wells ABBA on their own sources, the degenerated current sources and cascodes in common centroid in one n-well above them, switches at the input edge | 176 × 153 µm |
+| lep_omir | each side's diode load and quarter mirror interdigitated in one row (D D O D D D D O D D) under its cascode row, the halves mirrored, pull-ups and cascodes matched in one n-well, CMFB pair in the middle | 324 × 222 µm |
+
+doc/layout_lep_core.png, doc/layout_lep_sf.png and doc/layout_lep_omir.png
+show them. Every bench simulates their extractions (capacitance only).
 
 ## Results
 
