@@ -11,6 +11,7 @@ import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DRAWN = ("lep_core", "lep_sf", "lep_omir")
 OUTPUT = os.path.join(ROOT, "doc", "summary_table.rst")
 
 UNITS = {"us": "µs", "uVrms": "µVrms", "nV/rtHz": "nV/√Hz", "deg": "°", "uA": "µA"}
@@ -165,14 +166,15 @@ def source_text(run_folder, figure):
     if bench == "flow":
         return "OpenROAD"
 
-    # the run's own cell netlists say whether the bench held the drawn core
+    # the run's own cell netlists say which drawn blocks the bench held extracted
     cells = sorted(glob.glob(os.path.join(run_folder, "spec", bench, "*", "cells.spice")))
     if not cells:
         raise ReportError(f"no cells.spice of bench {bench} under {run_folder}/spec")
     with open(cells[0]) as handle:
         text = handle.read()
-    if re.search(r"^\* lep_core, extracted", text, re.M):
-        return "extracted core, schematic blocks"
+    extracted = [cell for cell in DRAWN if re.search(rf"^\* {cell}, extracted", text, re.M)]
+    if extracted:
+        return f"{', '.join(extracted)} extracted, other blocks schematic"
     if re.search(r"^\.subckt lep_core\s", text, re.M | re.I):
         return "schematic"
     return "schematic blocks, no core"
