@@ -11,14 +11,15 @@ logic from a 1.62 to 1.98 V supply, over -40 to 125 °C.
 The table holds every row of the specification and the project's own rows with
 the worst figure over the five corners (tt, ss_cold, ss_hot, ss_hot_rlow and
 ff_hot), both ends of the bridge common-mode range and ten fixed-seed mismatch
-samples where the row has them. Run S7 is `signoff run signoff/lepbridge.toml`
-on commit b39eb8e, as `make test` runs it; it ended SIGNOFF PASS. "cm" is the shift of the bridge common mode from VDDA/2.
-"Extracted core, schematic blocks" means that lep_core was simulated from its
-extraction (capacitance only) and every other block from its schematic with
-estimated wire loads. The comparator bench contains lep_comp, lep_ls and
+samples where the row has them. Run S8 is `bash .ci/run` in a fresh clone of
+commit 0eea619, which runs `signoff run` on every configuration in signoff/;
+all of them ended SIGNOFF PASS. "cm" is the shift of the bridge common mode
+from VDDA/2. "lep_core, lep_sf, lep_omir extracted" means that the three drawn
+blocks were simulated from their extractions (capacitance only) and every other
+block from its schematic with estimated wire loads. The comparator bench contains lep_comp, lep_ls and
 lep_bias alone. "no analog corner" marks the logic and flow rows, whose benches
 run once: the logic bench at no analog corner, the flow at the kit's slow and
-fast Liberty corners. In S7 every row is met and signoff/pending is empty.
+fast Liberty corners. In S8 every row is met and signoff/pending is empty.
 
 .. include:: summary_table.rst
 
@@ -211,8 +212,8 @@ the next reset.
 The first edge comes up to one period after the release, so done rises 160 to
 180 µs after it, within the specification's 200 µs. The cal bench releases rst_n
 at 70 µs, half a period from the clock edges, and done rises 170.04 µs later at
-every corner in S7. From mid-scale the trim reaches at least 17.64 mV at the
-input in its shorter direction (ss_hot_rlow in S7), against the specification's
+every corner in S8. From mid-scale the trim reaches at least 17.63 mV at the
+input in its shorter direction (ss_hot_rlow in S8), against the specification's
 16 mV.
 
 Changes from the ECG original
@@ -227,27 +228,27 @@ source followers ahead of the V-to-I cells. We changed four things.
   supply, so every analog block runs on g5v0d10v5 devices. The PMOS followers
   lift the bridge common mode by one VGS, which leaves room for the cascoded
   tails of the NMOS cells below them. Every signal-path device keeps
-  at least 50 mV of VDS - VDSAT at rest and at ±0.5 V per output side (65.6 mV
-  worst, ss_cold, in S7).
+  at least 50 mV of VDS - VDSAT at rest and at ±0.5 V per output side (65.7 mV
+  worst, ss_cold, in S8).
 * gm boosting of the followers. The plain differential pairs of the original
   become flipped voltage followers, whose local loop divides their 1/gm so that
   the 2/gm term stays far below RS. The NMOS followers sit in isolated p-wells
   tied to their sources, so body effect neither scales the gain nor moves it
   with the common mode.
 * A bridge band of 10 Hz to 10 kHz in place of 0.1 to 200 Hz. The closed-loop
-  bandwidth (-3 dB from the gain at 1 kHz, ac bench) is 94.7 kHz (ss_hot) to
-  125.9 kHz (ff_hot) over the corners and both common-mode ends in S7, so the
+  bandwidth (-3 dB from the gain at 1 kHz, ac bench) is 96.7 kHz (ss_hot) to
+  128.8 kHz (ff_hot) over the corners and both common-mode ends in S8, so the
   gain holds to
   10 kHz. RS and RF are 10 kΩ and 200 kΩ of 5 kΩ units, which keeps their
   thermal noise inside the 40 nV/√Hz budget at 1 kHz.
-* An offset trim. SKY130 mismatch leaves millivolts at the input (up to 4.0 mV
-  over the samples of S7), so a 7-bit current DAC at the summing nodes and a
+* An offset trim. SKY130 mismatch leaves millivolts at the input (up to 3.4 mV
+  over the samples of S8), so a 7-bit current DAC at the summing nodes and a
   comparator on the outputs trim it at start-up.
 
 Curves
 ------
 
-The curves are drawn by doc/curves.py from the bench files of S7: the ac bench
+The curves are drawn by doc/curves.py from the bench files of S8: the ac bench
 at the five corners and both common-mode ends, the noise bench at tt and ss_hot,
 the cal bench at tt with mismatch sample 1, and the trim codes and DC sweeps of
 the model bench at the five corners.
@@ -256,37 +257,85 @@ the model bench at the five corners.
    :width: 100%
 
    Closed-loop gain through 2.5 kΩ arms into 20 pF at the five corners, run
-   S7. The right panel shows the band with the limits of 25.6 and 26.4 dB.
+   S8. The right panel shows the band with the limits of 25.6 and 26.4 dB.
 
 .. figure:: noise_density.png
    :width: 100%
 
    Input-referred noise density from .noise at tt and at ss_hot, the corner
-   with the most noise at 1 kHz, run S7. The bench stops at 1 kHz.
+   with the most noise at 1 kHz, run S8. The bench stops at 1 kHz.
 
-In S7 the largest noise groups at ss_hot are the follower current sources,
+In S8 the largest noise groups at ss_hot are the follower current sources,
 shunts and feedback tails (19.0 nV/√Hz), the input followers (18.5), RS (16.3)
-and the PMOS followers (10.7), out of 35.3 nV/√Hz in all.
+and the PMOS followers (10.6), out of 35.3 nV/√Hz in all.
 
 .. figure:: calibration.png
    :width: 100%
 
    Power-up and calibration of the whole circuit with lep_cal in d_cosim, run
-   S7, tt, sample 1. The supplies ramp in 10 µs, rst_n rises at 70 µs, the
+   S8, tt, sample 1. The supplies ramp in 10 µs, rst_n rises at 70 µs, the
    bridge common mode steps from +0.25 V to -0.25 V at 290 µs and a 2 mV
    differential step is applied at 350 µs.
 
-The core layout contains both V-to-I stacks side by side, with the followers,
-shunts and copies of each pair in common centroid, each NMOS follower in its
-own p-well over deep n-well, and one array of forty-two 5 kΩ units with RS in
-the centre, RF around it and a dummy at each end. It measures 1382 × 436 µm,
-has zero DRC errors in Magic and KLayout and matches its schematic
-(signoff/lep_core.toml in S7, SIGNOFF PASS).
+The three blocks of the signal path are drawn by hand, each by a short Magic
+script in layout/, and every bench simulates their extractions. lep_core is two
+mirrored halves about the RS/RF array, each with its input cell above its
+feedback cell: the copies of each cell sit in common centroid around their
+shunt with dummies at the row ends, each NMOS follower sits in its own p-well
+over deep n-well tied to its source, and RS with the tail tap is at the centre
+of the array, with rfmid beside it and a dummy at each end. lep_sf holds the
+PMOS followers in four n-wells ABBA, each tied to its own follower's source,
+under their matched current sources. lep_omir interdigitates each side's diode
+load and quarter mirror in one row under its cascodes. Each has zero DRC errors
+in Magic and KLayout and matches its schematic (signoff/lep_core.toml,
+lep_sf.toml and lep_omir.toml in S8, SIGNOFF PASS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (µm)
+     - Area (µm²)
+     - Extracted devices
+     - Extracted capacitance (pF)
+     - Own row in S8
+   * - lep_core
+     - 756.8 × 274.4
+     - 207,666
+     - 368
+     - 23.68
+     - core_gain 26.007 to 26.018 dB
+   * - lep_sf
+     - 176 × 153
+     - 26,928
+     - 143
+     - 3.48
+     - sf_gain -0.039 to -0.029 dB
+   * - lep_omir
+     - 324 × 222
+     - 71,928
+     - 164
+     - 2.30
+     - omir_ratio -12.041 dB
+
+About half of lep_core's capacitance is well junction: the n-wells and deep
+n-wells to the substrate (11.9 pF) and the isolated p-wells of the input
+followers (2.5 pF at each follower source).
 
 .. figure:: layout_lep_core.png
    :width: 100%
 
    lep_core as drawn by layout/lep_core.tcl.
+
+.. figure:: layout_lep_sf.png
+   :width: 60%
+
+   lep_sf as drawn by layout/lep_sf.tcl.
+
+.. figure:: layout_lep_omir.png
+   :width: 80%
+
+   lep_omir as drawn by layout/lep_omir.tcl.
 
 Every leaf cell is an xschem schematic with the reason for each size beside the
 device.
@@ -361,9 +410,7 @@ transient of lep_afe at 1 kHz and 10 kHz (5 mV peak at the input).
        fixed SEED
 
 While cal is high the model takes zero in place of the bridge difference, as
-the followers do on vcm. The fitted figures of S7 at each corner (`make model`
-in a fresh clone of commit 262cbba printed the same table, and `make sta` the
-same slacks):
+the followers do on vcm. The fitted figures of S8 at each corner:
 
 .. list-table::
    :header-rows: 1
@@ -379,43 +426,43 @@ same slacks):
      - SNDR (dB)
    * - tt
      - 25.983
-     - 182.0
-     - 0.0033
+     - 184.3
+     - 0.0009
      - -310.7
      - 0.019
-     - 0.0009
+     - 0.0003
      - 82.2
    * - ss_cold
-     - 25.986
-     - 174.4
-     - 0.0187
+     - 25.988
+     - 176.3
+     - 0.0157
      - -340.2
      - 0.397
-     - 0.0049
+     - 0.0042
      - 71.8
    * - ss_hot
-     - 25.961
-     - 143.4
-     - 0.0018
-     - -372.9
-     - 0.100
-     - 0.0004
-     - 78.9
-   * - ss_hot_rlow
      - 25.962
-     - 178.6
-     - 0.0142
+     - 145.1
+     - 0.0019
+     - -372.9
+     - 0.103
+     - 0.0005
+     - 78.8
+   * - ss_hot_rlow
+     - 25.963
+     - 181.1
+     - 0.0163
      - -280.0
-     - 0.085
-     - 0.0037
-     - 79.8
+     - 0.086
+     - 0.0042
+     - 79.7
    * - ff_hot
      - 25.963
-     - 180.4
-     - 0.0121
+     - 182.9
+     - 0.0142
      - -284.9
      - -0.192
-     - 0.0031
+     - 0.0037
      - 76.4
 
 The two poles of every fit land together, so the response is that of a
@@ -431,13 +478,13 @@ its third harmonic from the cubic term (-72 dBc) leaves 1.8 dB of margin.
    :width: 100%
 
    Input offset of lep_afe against the trim code with cal high, from the .op
-   points of the model bench at the five corners, run S7.
+   points of the model bench at the five corners, run S8.
 
 .. figure:: dc_transfer.png
    :width: 100%
 
    DC transfer of lep_afe from the model bench's sweep, and its deviation from
-   the best straight line, at the five corners, run S7.
+   the best straight line, at the five corners, run S8.
 
 A circuit fault moves a model figure. With the planted fault
 dac_reference_double (the DAC's reference drawn at twice its units, so each
@@ -446,7 +493,7 @@ trim unit carries half its current) run F1 ran the model bench at tt
 b39eb8e with the fault's patch): the fitted trim step fell from -310.7 µV to
 -155.8 µV and the offset shift of the cal unit from 155.4 µV to 83.9 µV, while
 the gain error stayed at 0.0007 dB, since the model is refitted to the faulty
-circuit. In CI the fault fails trim_span (8.90 mV at ss_hot_rlow in S7).
+circuit. In CI the fault fails trim_span (8.90 mV at ss_hot_rlow in S8).
 
 Calibration logic
 -----------------
@@ -468,17 +515,17 @@ release), seven strobes, a trim code that holds while the comparator is
 strobed and after done, and the residual offset against half a step plus the
 comparator offset and the measured unsettled output, referred to the input. A reset test asserts rst_n
 in the middle of a search and checks every output, and any output that is x or
-z at any time counts as unknown. In S7 both runs passed 3602 checks each with
+z at any time counts as unknown. In S8 both runs passed 3602 checks each with
 no failure and no unknown output (rows logic_bench and logic_reset); the
-largest residual used 0.89 of its bound (channel 56). The planted fault
+largest residual used 0.98 of its bound (channel 33). The planted fault
 lsb_trial_skipped, which stops the search one bit early, gives 54 failures in
-S7.
+S8.
 
 `make sta` and the flow bench take lep_cal through the kit's stock OpenROAD
 flow (OpenROAD-flow-scripts on sky130hd, flow/lep_cal) on a 70 × 70 µm die and
 time it at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V)
 Liberty corners with a 5% derate, with the decision arriving 2 µs after the
-falling clock edge and rst_n timed at a quarter period. In S7 the worst setup
-slack is 197.725 ns (slow) and the worst hold slack 0.286 ns (fast), with no
+falling clock edge and rst_n timed at a quarter period. In S8 the worst setup
+slack is 197.72 ns (slow) and the worst hold slack 0.286 ns (fast), with no
 routing, DRC or antenna violation (rows flow_setup, flow_hold and
 flow_violations).

@@ -18,7 +18,12 @@ earlier rows equal those of S6 at the precision printed (gain_low 25.914 dB,
 offset_trimmed 0.164 mV and noise_1k 35.31 nV/rtHz in both, for example). F1 is
 the model bench at tt on a copy of b39eb8e with the planted fault
 dac_reference_double applied (`signoff sim signoff/lepbridge.toml model --corner
-tt`). Every case below has its run in place; signoff/pending is empty.
+tt`). The signed-off circuit was then reviewed again from a fresh clone, its
+layout script, extraction and calibration waveforms (W1 to W5). S8 is `bash
+.ci/run` in a fresh clone of commit 0eea619, which runs every configuration in
+signoff/, with lep_core redrawn by hand and lep_sf and lep_omir drawn, all three
+extracted in every bench. Every case below has its run in place;
+signoff/pending is empty.
 
 .. list-table::
    :header-rows: 1
@@ -256,3 +261,118 @@ tt`). Every case below has its run in place; signoff/pending is empty.
        (ff_hot_lowv), comparator 0.831 mV, trim span 17.78 mV (ff_hot_lowv),
        headroom 96 mV (fs_cold, CMFB tail), loop gain 59.3 dB (ff_cold_rhigh).
        No crossing was added to the sign-off corners.
+   * - W1
+     - layout/lep_core.tcl placed device pieces in rows from the netlist, ran a
+       routing channel under each row and metal4 spines at the right edge. The
+       core was 1382 × 436 µm (0.60 mm²) for 0.07 mm² of gate, xp and xn
+       carried 3.3 pF each and yp and yn 2.4 pF.
+     - rule, area
+     - A hand floorplan: the left half drawn once and placed again mirrored
+       about the RS/RF array, input cell above feedback cell, sump/sumn leaving
+       at the top and outp/outn entering at the bottom. Copies sit in common
+       centroid around their shunts (M2P in the middle of six M3P pieces) with
+       dummies at the row ends, the feedback tails in ABBA, each follower in
+       its own p-well over deep n-well, RS and the tail tap at the centre of
+       the array. Fewer, wider fingers (M3P 120 to 36, M1P 40 to 16), each
+       piece kept narrow enough for the latch-up tap spacing. lep_sf and
+       lep_omir are drawn in the same way, each with its own configuration.
+     - Row core_area (project bound 250,000 µm²): 207,666 µm² in S8. The
+       net capacitance table below. SIGNOFF PASS of signoff/lep_core.toml,
+       lep_sf.toml and lep_omir.toml in S8.
+   * - W2
+     - A fresh clone's .ci/run took 27 to 32 min with one block drawn. The cal
+       and cmrr benches on the extracted core, with 674 devices, took 85% of
+       the bench time, and the cal runs kept every node of the circuit.
+     - CPU
+     - Fewer fingers (lep_core 674 to 368 extracted devices; lep_sf 143 and
+       lep_omir 164 from 218 and 106 schematic fingers), and the cal bench
+       saves only the nodes that it measures.
+     - S8: 24 min 52 s of wall time and 165 CPU minutes for the whole .ci/run
+       with three blocks extracted. Cal 4,531 s and cmrr 3,097 s of bench
+       time, against 7,898 s and 4,546 s in S7 (README, CPU table).
+   * - W3
+     - The report readers of the logic and flow benches had no tests, so a
+       changed log format would show only when CI ran the flow.
+     - minor
+     - The logic bench's log reader is a function of its own. Tests give each
+       reader a good log, a failing one, a garbled one, a truncated one and
+       one whose counts disagree (tests/cases/logic and tests/cases/flow).
+     - make unit (tests/test_logic_log.py, tests/test_flow_reports.py), in S8.
+   * - W4
+     - dec, a 1.8 V node that drives a kit buffer, fell to -0.30 V at ss_cold
+       and rose to 2.20 V at ff_hot 40 ns after clock edges.
+     - risk
+     - The 5 V edge of q_b reaches dec through the gate-drain capacitance of
+       the output inverter. A 0.2 pF MIM capacitor from dec to vss divides it
+       (design notes).
+     - Row dec_excursion_design of the cal bench (at most 100 mV beyond
+       either rail, ten samples, every corner): 39.0 mV worst in S8 (ff_hot).
+   * - W5
+     - Every operating point of lep_afe needed dynamic gmin stepping.
+     - minor
+     - The vcm divider floated at 0.70 V on junction leakage while cal was
+       low; MVZ now parks it at vss. The remaining gmin stepping comes from the
+       closed loops through the self-biased cascode mirrors of lep_core,
+       lep_omir, lep_dac and lep_bias, not from a node without a DC path
+       (design notes). No bench option was added.
+     - The operating-point logs of the ac bench, which still start with gmin
+       stepping in S8, and the two-solution and .nodeset runs of the design
+       note.
+
+Extracted capacitance of the core's signal nets
+-----------------------------------------------
+
+Each figure is the sum of every extracted capacitor on the net, in fF, from
+signoff/lep_core.toml's extraction of the placed and routed layout (commit a2c7fed,
+674 devices) and of the hand-drawn one (S8, 368 devices). The isolated p-well
+of each follower is tied to its source, so its junction to the deep n-well on
+vdda is part of xp, xn, xfp and xfn; it is given on its own, as the extracted
+capacitance from that net to vdda.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Old layout
+     - Hand-drawn
+     - Of which p-well junction, old / hand-drawn
+   * - xp
+     - 3,340.8
+     - 2,890.3
+     - 2,460.6 / 2,510.1 (well 20,786 µm²)
+   * - xn
+     - 3,293.2
+     - 2,890.3
+     - 2,370.5 / 2,510.1
+   * - xfp, xfn
+     - 331.2, 334.7
+     - 114.0, 114.0
+     - 58.9 / 59.2 (well 526 µm² each)
+   * - yp, yn
+     - 2,430.7, 2,410.3
+     - 1,586.3, 1,586.3
+     -
+   * - sfp, sfn
+     - 718.0, 661.4
+     - 448.8, 448.8
+     -
+   * - sump, sumn
+     - 267.6, 267.9
+     - 107.9, 105.8
+     -
+   * - outp, outn
+     - 20.6, 21.3
+     - 22.1, 22.1
+     -
+   * - all nets
+     - 30,699.9
+     - 23,677.4
+     - vdda to vss (n-wells and deep n-wells) 11,944 / 11,873
+
+Without its junction xp falls from about 880 fF to 380 fF. The junction stays
+because every follower finger needs its own p-tap ring for the latch-up
+spacing, so the well cannot shrink with wider fingers. lep_sf adds 970 fF at
+sfp and sfn (577 fF of it the n-wells of the followers) and 437 fF at the
+follower gates, and lep_omir 274 fF at sump and sumn and 73 to 75 fF at the
+outputs.
+
