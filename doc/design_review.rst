@@ -260,7 +260,13 @@ signoff/pending is empty.
        34.0 nV/rtHz (sf_hot), phase margins 80.6°, 79.8° and 72.2°
        (ff_hot_lowv), comparator 0.831 mV, trim span 17.78 mV (ff_hot_lowv),
        headroom 96 mV (fs_cold, CMFB tail), loop gain 59.3 dB (ff_cold_rhigh).
-       No crossing was added to the sign-off corners.
+       No crossing was added to the sign-off corners. X2 ran the same
+       benches again on the circuit of S8 (commit 0eea619, three drawn blocks
+       extracted) and met every row: gain 25.933 dB (sf_hot) to 25.989 dB,
+       step gain 25.948 to 26.003 dB, offset after calibration 0.193 mV
+       (sf_hot), noise 34.0 nV/rtHz (sf_hot), phase margins 79.8°, 79.2° and
+       71.4°, comparator 0.831 mV, trim span 17.78 mV (ff_hot_lowv), headroom
+       96 mV (fs_cold), loop gain 59.3 dB, dec excursion 33 mV (ff_hot_lowv).
    * - W1
      - layout/lep_core.tcl placed device pieces in rows from the netlist, ran a
        routing channel under each row and metal4 spines at the right edge. The

@@ -126,9 +126,11 @@ block. All three ended SIGNOFF PASS in S8.
 
 The four crossings that the sign-off corners leave out (ff at 4.5 V and
 125 °C, ff at 5.5 V and -40 °C with high resistance, sf at 4.5 V and 125 °C, fs
-at 4.5 V and -40 °C) were run once outside CI as run X1 (`make crossings` on
-the circuit of commit 67477ca): every row was met there. The figures are in
-doc/design_review.rst, case N4.
+at 4.5 V and -40 °C) were run outside CI as run X1 (`make crossings` on the
+circuit of commit 67477ca) and again as run X2 on the circuit of S8, with all
+three drawn blocks extracted: every row was met in both, the closest in X2
+being noise at 34.0 nV/√Hz (sf_hot) and the trim span at 17.78 mV (ff at
+4.5 V). The figures are in doc/design_review.rst, case N4.
 
 Four planted faults are caught in CI, each a patch in tests/faults that
 signoff applies to a copy: a CMFB degeneration string wired in parallel in
