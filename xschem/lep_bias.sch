@@ -269,7 +269,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 -740 0 0 {name=MPC_comp W=40 L=1 nf=1 mu
 C {lab_pin.sym} 860 -740 0 0 {name=l70 lab=pcas}
 C {lab_pin.sym} 1000 -740 0 1 {name=l71 lab=vdda}
 
-T {vcm, on only while cal_hv is high, else at vss} 1270 -975 0 0 0.25 0.25 {}
+T {vcm, on only while cal_hv is high} 1270 -975 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1230 -880 0 0 {name=MVP W=20 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {twice the W of MVN
 for a similar Ron} 1360 -900 0 0 0.2 0.2 {}
@@ -309,7 +309,7 @@ C {lab_pin.sym} 1630 -400 0 0 {name=l90 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1420 -560 0 0 {name=MVZ W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {parks the divider at vss
 while cal is low, so vcm
-never floats} 1470 -620 0 0 0.2 0.2 {}
+never floats} 1470 -495 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1440 -620 0 1 {name=l200 lab=vcm}
 N 1440 -620 1440 -590 {lab=vcm}
 C {lab_pin.sym} 1400 -560 0 0 {name=l201 lab=cal_hv_b}
