@@ -184,6 +184,7 @@ cores).
 | 262cbba, `bash .ci/run` in a fresh clone beside ../shared with an empty HOME and CI=true, before landing (229 CPU minutes; figures equal to S7) | 32 min 13 s |
 | 3afb915, the same, before landing (204 CPU minutes; figures equal to S7) | 29 min 2 s |
 | 0eea619, the same, run S8 (165 CPU minutes; three blocks extracted) | 24 min 52 s |
+| 2bb22cf, the same, before landing (149 CPU minutes; figures equal to S8) | 22 min 26 s |
 
 ## Use
 
