@@ -47,6 +47,37 @@ def block_devices(netlist, cell="lep_core"):
             for _, fields, kind in devices(lines, start, end)]
 
 
+def net_index(cell_devices):
+    """Return {net: [(instance, kind, nets)]} of every device touching each net."""
+    at = {}
+    for instance, kind, nets in cell_devices:
+        for net in set(nets):
+            at.setdefault(net, []).append((instance, kind, nets))
+    return at
+
+
+def resistor_string(at, starts, ports, stop=frozenset(), through=frozenset()):
+    """Resistors reached from the start nets through nets that only resistors touch.
+
+    The walk never enters a port or a stop net, except the nets in `through`.
+    """
+    found, todo, seen = set(), list(starts), set(starts)
+    while todo:
+        here = todo.pop()
+        for i, k, n in at.get(here, []):
+            if k != "r" or i in found:
+                continue
+            found.add(i)
+            for neighbour in n:
+                if neighbour in seen or neighbour in stop:
+                    continue
+                if neighbour in through or (neighbour not in ports and
+                                            all(kind == "r" for _, kind, _ in at[neighbour])):
+                    seen.add(neighbour)
+                    todo.append(neighbour)
+    return found
+
+
 def core_groups(cell_devices):
     """Return {instance: group} for lep_core, from terminal nets alone.
 
@@ -59,10 +90,7 @@ def core_groups(cell_devices):
     take that device's group. RS touches the input follower sources, RF is the
     string between the feedback follower sources.
     """
-    at = {}
-    for instance, kind, nets in cell_devices:
-        for net in set(nets):
-            at.setdefault(net, []).append((instance, kind, nets))
+    at = net_index(cell_devices)
     mos = [(i, k, n) for i, k, n in cell_devices if k in "np"]
     resistors = [(i, k, n) for i, k, n in cell_devices if k == "r"]
 
@@ -124,24 +152,8 @@ def core_groups(cell_devices):
         del sources[net]
     hang(touching("n", tails), "follower_sources_shunts_tails")
 
-    def only_resistors(net):
-        return net not in CORE_PORTS and all(k == "r" for _, k, _ in at[net])
-
     def string(net, stop):
-        """Resistors reached from net through nets that only resistors touch."""
-        found, todo, seen = set(), [net], {net}
-        while todo:
-            here = todo.pop()
-            for i, k, n in at.get(here, []):
-                if k != "r" or i in found:
-                    continue
-                found.add(i)
-                for neighbour in n:
-                    if neighbour not in seen and neighbour not in stop and (
-                            only_resistors(neighbour) or neighbour == "rfmid"):
-                        seen.add(neighbour)
-                        todo.append(neighbour)
-        return found
+        return resistor_string(at, [net], CORE_PORTS, stop, through={"rfmid"})
 
     for net, group in sources.items():
         for i in string(net, stop=set()):
@@ -179,10 +191,7 @@ def omir_groups(cell_devices):
     diffusion through nets that only resistors touch. Every other device belongs
     to the output mirrors and the CMFB.
     """
-    at = {}
-    for instance, kind, nets in cell_devices:
-        for net in set(nets):
-            at.setdefault(net, []).append((instance, kind, nets))
+    at = net_index(cell_devices)
     summing = {"sump", "sumn"}
     groups = {}
     cascode_far = set()
@@ -198,18 +207,8 @@ def omir_groups(cell_devices):
     if len(cascode_far) < 2 or len(diode_sources) < 2:
         raise ValueError("lep_omir: diode loads not found by their nets")
 
-    todo, seen = list(diode_sources), set(diode_sources)
-    while todo:
-        net = todo.pop()
-        for instance, kind, nets in at.get(net, []):
-            if kind != "r" or instance in groups:
-                continue
-            groups[instance] = "diode_loads"
-            for neighbour in nets:
-                if neighbour not in seen and neighbour not in OMIR_PORTS and \
-                        all(k == "r" for _, k, _ in at[neighbour]):
-                    seen.add(neighbour)
-                    todo.append(neighbour)
+    for instance in resistor_string(at, diode_sources, OMIR_PORTS):
+        groups.setdefault(instance, "diode_loads")
     for instance, _, _ in cell_devices:
         groups.setdefault(instance, "output_mirrors_cmfb")
     return groups
