@@ -185,6 +185,7 @@ cores).
 | 3afb915, the same, before landing (204 CPU minutes; figures equal to S7) | 29 min 2 s |
 | 0eea619, the same, run S8 (165 CPU minutes; three blocks extracted) | 24 min 52 s |
 | 2bb22cf, the same, before landing (149 CPU minutes; figures equal to S8) | 22 min 26 s |
+| babc9ce, the same, before landing (148 CPU minutes; figures equal to S8) | 22 min 19 s |
 
 ## Use
 
