@@ -137,12 +137,12 @@ wire metal2 0.6 [strip M1P15 1] $mr [strip M1P15 1] [level M1P0 -12]
 wire metal2 0.6 -1.0 $ny [strip M1P0 0] $ny
 stack -1.0 $ny 2 3
 
-# CCP above the follower; its bottom plate also comes up on metal4 at its
-# right edge, so the top plate leaves through its upper edge
-set mim [device_cell $cell cap_mim_m3_1 {w 84 l 84}]
-place $mim 45.0 $yM
-wire metal4 0.8 60.0 180.0 60.0 186.0
-wire metal4 0.8 60.0 186.0 92.2 186.0
+# CCP above the follower, its left edge on the vdda strip; its bottom plate
+# also comes up on metal4 at its right edge, so the top plate leaves upwards
+set mim [device_cell $cell cap_mim_m3_1 {w 42 l 42}]
+place $mim 24.0 $yM
+wire metal4 0.8 30.0 159.0 30.0 186.0
+wire metal4 0.8 30.0 186.0 92.2 186.0
 stack 91.8 186.0 3 4
 rect metal3 -1.0 [expr {$yM - 1.0}] 3.6 [expr {$yM + 1.0}]
 

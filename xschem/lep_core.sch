@@ -98,14 +98,14 @@ T {input follower,
 20 uA, 14000 um2
 for flicker, long
 channel for CMRR} 1160 -295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 -320 0 0 {name=CCP W=84 L=84 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 -320 0 0 {name=CCP W=42 L=42 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 1660 -380 1660 -350 {lab=yp}
 N 1660 -290 1660 -270 {lab=vdda}
 C {lab_pin.sym} 1660 -270 0 1 {name=l23 lab=vdda}
-T {14 pF sets the follower loop
-crossover under the pole of
-the 14000 um2 follower
-at its source} 1800 -340 0 0 0.2 0.2 {}
+T {3.5 pF with the copy gates keeps
+the loop 60 deg under the pole of
+the 14000 um2 follower source,
+small so the copies follow a swap} 1800 -340 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po_0p35.sym} 1440 -770 0 0 {name=RIBP1[3:1] L=19.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 1440 -800 1440 -830 {lab=ribp1__2,ribp1__1,vdda}
@@ -324,14 +324,14 @@ unit, 10 uA, W/L 80 for
 half the overdrive, stays
 saturated slow and hot} 5000 -650 0 1 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4940 -320 0 1 {name=CCN W=84 L=84 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4940 -320 0 1 {name=CCN W=42 L=42 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 4940 -380 4940 -350 {lab=yn}
 N 4940 -290 4940 -270 {lab=vdda}
 C {lab_pin.sym} 4940 -270 0 0 {name=l78 lab=vdda}
-T {14 pF sets the follower loop
-crossover under the pole of
-the 14000 um2 follower
-at its source} 4800 -340 0 1 0.2 0.2 {}
+T {3.5 pF with the copy gates keeps
+the loop 60 deg under the pole of
+the 14000 um2 follower source,
+small so the copies follow a swap} 4800 -340 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5620 -250 0 1 {name=M1N W=1000 L=14 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 5640 -250 5700 -250 {lab=sfn}
 N 5600 -380 5600 -280 {lab=yn}
