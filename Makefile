@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/lepbridge.toml
 
-CELLS := lep_sf lep_core lep_omir lep_bias lep_dac lep_comp lep_ls
+CELLS := lep_sf lep_core lep_omir lep_bias lep_dac lep_comp lep_ls lep_chop_in lep_chop_out lep_nov
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := lep_core lep_sf lep_omir
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)

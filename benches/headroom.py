@@ -41,13 +41,15 @@ Ed dn bcm dp bcm -1
 Rap dp inp 2.5k
 Ran dn inn 2.5k
 
-* logic held by kit cells: cal low, strobe low, trim mid-scale
+* logic held by kit cells: cal low, strobe low, trim mid-scale, choppers in phase A
 xtcal 0 0 0 dvdd dvdd cal sky130_fd_sc_hd__buf_2
 xtstb 0 0 0 dvdd dvdd strobe sky130_fd_sc_hd__buf_2
+xtph 0 0 0 dvdd dvdd chop_ph sky130_fd_sc_hd__buf_2
+xtgd 0 0 0 dvdd dvdd chop_gd sky130_fd_sc_hd__buf_2
 xt0 0 0 0 dvdd dvdd trim0 sky130_fd_sc_hd__buf_2
 xt6 dvdd 0 0 dvdd dvdd trim6 sky130_fd_sc_hd__buf_2
 xdut inp inn outp outn ibias cal strobe trim0 trim0 trim0 trim0 trim0 trim0 trim6 dec
-+ vdda dvdd 0 lep_afe
++ chop_ph chop_gd vdda dvdd 0 lep_afe
 xdecload dec 0 0 dvdd dvdd decl sky130_fd_sc_hd__buf_2
 Clp outp 0 20p
 Cln outn 0 20p

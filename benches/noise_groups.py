@@ -24,6 +24,7 @@ GROUP_NAMES = ["rs", "rf", "input_switches", "pmos_followers", "input_followers"
 
 # blocks grouped by instance name: first match wins on the path below the bench
 GROUPS = [
+    ("input_switches", r"\.xchin\."),
     ("dac", r"\.xdac\."),
     ("other", r"."),
 ]

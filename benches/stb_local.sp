@@ -16,9 +16,12 @@ Vcm bcm 0 {vdd/2+cm_shift}
 Rap bcm inp 2.5k
 Ran bcm inn 2.5k
 
-* Calibration controls held by kit cells: cal low, strobe low, trim mid-scale
+* Calibration controls held by kit cells: cal low, strobe low, trim mid-scale,
+* choppers static in phase A
 xtcal 0 0 0 dvdd dvdd cal sky130_fd_sc_hd__buf_2
 xtstb 0 0 0 dvdd dvdd strobe sky130_fd_sc_hd__buf_2
+xtph 0 0 0 dvdd dvdd chop_ph sky130_fd_sc_hd__buf_2
+xtgd 0 0 0 dvdd dvdd chop_gd sky130_fd_sc_hd__buf_2
 xt0 0 0 0 dvdd dvdd trim0 sky130_fd_sc_hd__buf_2
 xt1 0 0 0 dvdd dvdd trim1 sky130_fd_sc_hd__buf_2
 xt2 0 0 0 dvdd dvdd trim2 sky130_fd_sc_hd__buf_2
@@ -28,7 +31,7 @@ xt5 0 0 0 dvdd dvdd trim5 sky130_fd_sc_hd__buf_2
 xt6 dvdd 0 0 dvdd dvdd trim6 sky130_fd_sc_hd__buf_2
 
 xdut inp inn outp outn ibias cal strobe trim0 trim1 trim2 trim3 trim4 trim5 trim6 dec
-+ vdda dvdd 0 lep_afe
++ chop_ph chop_gd vdda dvdd 0 lep_afe
 Clp outp 0 20p
 Cln outn 0 20p
 xdecload dec 0 0 dvdd dvdd decl sky130_fd_sc_hd__buf_2

@@ -27,6 +27,8 @@ Vt5 tin5 0 {b5*dvdd}
 Vt6 tin6 0 {b6*dvdd}
 xtcal calin 0 0 dvdd dvdd cal sky130_fd_sc_hd__buf_2
 xtstb 0 0 0 dvdd dvdd strobe sky130_fd_sc_hd__buf_2
+xtph 0 0 0 dvdd dvdd chop_ph sky130_fd_sc_hd__buf_2
+xtgd 0 0 0 dvdd dvdd chop_gd sky130_fd_sc_hd__buf_2
 xt0 tin0 0 0 dvdd dvdd trim0 sky130_fd_sc_hd__buf_2
 xt1 tin1 0 0 dvdd dvdd trim1 sky130_fd_sc_hd__buf_2
 xt2 tin2 0 0 dvdd dvdd trim2 sky130_fd_sc_hd__buf_2
@@ -36,7 +38,7 @@ xt5 tin5 0 0 dvdd dvdd trim5 sky130_fd_sc_hd__buf_2
 xt6 tin6 0 0 dvdd dvdd trim6 sky130_fd_sc_hd__buf_2
 
 xdut inp inn outp outn ibias cal strobe trim0 trim1 trim2 trim3 trim4 trim5 trim6 dec
-+ vdda dvdd 0 lep_afe
++ chop_ph chop_gd vdda dvdd 0 lep_afe
 Clp outp 0 20p
 Cln outn 0 20p
 xdecload dec 0 0 dvdd dvdd decl sky130_fd_sc_hd__buf_2
