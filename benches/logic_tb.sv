@@ -11,6 +11,14 @@ module lep_cal_tb;
     // on the way, so edge times are compared within this much.
     localparam realtime EDGE_TOLERANCE = 5;
 
+    // Chop clock
+    // Each channel has its own chop_clk phase against clk. The five periods of
+    // clk from done to the end of the hold test leave room for CHOP_RUNS chop
+    // periods, and chop falls at a random point of the one after.
+    localparam realtime CHOP_PERIOD = 2_000;
+    localparam int CHOP_HALF = 5;
+    localparam int CHOP_RUNS = 4;
+
     // Amplifier model
     // Run S6 of the trim bench gave a span of 17.64 to 23.49 mV at the input
     // over the 64 codes on its shorter side at the five corners, 0.276 to
@@ -172,13 +180,18 @@ module lep_cal_tb;
         logic strobe;
         logic [6:0] trim;
         logic done;
+        logic chop;
+        logic chop_clk;
+        logic chop_ph;
+        logic chop_gd;
         real inp;
         real inn;
         real out;
 
         lep_cal dut (
-            .clk(clk), .rst_n(rst_n), .dec(dec),
-            .cal(cal), .strobe(strobe), .trim(trim), .done(done)
+            .clk(clk), .rst_n(rst_n), .dec(dec), .chop(chop), .chop_clk(chop_clk),
+            .cal(cal), .strobe(strobe), .trim(trim), .done(done),
+            .chop_ph(chop_ph), .chop_gd(chop_gd)
         );
 
         lep_amp #(
@@ -240,12 +253,12 @@ module lep_cal_tb;
         // Unknown outputs
         // The XOR reduction is unknown exactly when a bit is x or z. It stands
         // in for $isunknown, which Icarus 13 gets wrong on a concatenation.
-        always @(cal, strobe, trim, done, clk) begin
+        always @(cal, strobe, trim, done, chop_ph, chop_gd, clk) begin
             #0;
-            if (watch_outputs && (^{cal, strobe, trim, done}) === 1'bx) begin
+            if (watch_outputs && (^{cal, strobe, trim, done, chop_ph, chop_gd}) === 1'bx) begin
                 unknown_outputs++;
-                $display("FAIL at %t: unknown output cal=%b strobe=%b trim=%b done=%b, channel %0d",
-                         $realtime, cal, strobe, trim, done, c);
+                $display("FAIL at %t: unknown output cal=%b strobe=%b trim=%b done=%b chop_ph=%b chop_gd=%b, channel %0d",
+                         $realtime, cal, strobe, trim, done, chop_ph, chop_gd, c);
             end
         end
 
@@ -269,12 +282,99 @@ module lep_cal_tb;
             done_time = $realtime;
         end
 
+        // Chop clock and chop
+        // Both stay unknown through the first part of the reset test, like clk,
+        // and chop is high from the moment the clocks start.
+        localparam realtime CHOP_PHASE = between(1, CHOP_PERIOD - 1, c, 9);
+
+        initial begin
+            chop = 1'bx;
+            chop_clk = 1'bx;
+            wait (clock_running);
+            chop = 1'b1;
+            #(CHOP_PHASE);
+            forever begin
+                chop_clk = 1'b0;
+                #(CHOP_PERIOD / 2);
+                chop_clk = 1'b1;
+                #(CHOP_PERIOD / 2);
+            end
+        end
+
+        // Chopper phase before done
+        bit chopped_early = 0;
+
+        always @(chop_ph, chop_gd)
+            if (watch_outputs && done !== 1'b1 && (chop_ph !== 1'b0 || chop_gd !== 1'b0)) begin
+                if (!chopped_early)
+                    $display("FAIL at %t: chop_ph=%b chop_gd=%b before done, channel %0d",
+                             $realtime, chop_ph, chop_gd, c);
+                chopped_early = 1;
+            end
+
+        // Swaps, sampled after each chop_clk edge
+        // A swap must come exactly CHOP_HALF periods after the last one, with the
+        // guard high for the one period that follows it. The first swap comes
+        // CHOP_HALF periods after the synchroniser, which takes one to two periods
+        // from done.
+        int swaps = 0;
+        int periods_since_swap = 0;
+        logic phase_sampled = 1'b0;
+        realtime phase_b_time;
+        int phase_changes = 0;
+        int guard_rises = 0;
+
+        always @(posedge chop_clk) begin
+            #(EDGE_TOLERANCE);
+            periods_since_swap++;
+            if (chop_ph !== phase_sampled) begin
+                swaps++;
+                check(chop_gd === 1'b1, $sformatf("guard high after swap %0d, channel %0d", swaps, c));
+                if (swaps == 1)
+                    check(done === 1'b1 && chop_ph === 1'b1 &&
+                          $realtime - done_time > (CHOP_HALF + 1) * CHOP_PERIOD &&
+                          $realtime - done_time <= (CHOP_HALF + 2) * CHOP_PERIOD + EDGE_TOLERANCE,
+                          $sformatf("first swap %0.3f us after done, channel %0d",
+                                    ($realtime - done_time) / 1000.0, c));
+                else
+                    check(periods_since_swap == CHOP_HALF,
+                          $sformatf("half period of %0d chop_clk periods before swap %0d, channel %0d",
+                                    periods_since_swap, swaps, c));
+                if (chop_ph === 1'b1) begin
+                    if (swaps > 1)
+                        check($realtime - phase_b_time > 2 * CHOP_HALF * CHOP_PERIOD - 0.001 &&
+                              $realtime - phase_b_time < 2 * CHOP_HALF * CHOP_PERIOD + 0.001,
+                              $sformatf("chop period %0.3f us, channel %0d",
+                                        ($realtime - phase_b_time) / 1000.0, c));
+                    phase_b_time = $realtime;
+                end
+                phase_sampled = chop_ph;
+                periods_since_swap = 0;
+            end else if (periods_since_swap == 1 && swaps > 0) begin
+                check(chop_gd === 1'b0, $sformatf("guard low one period after swap %0d, channel %0d",
+                                                  swaps, c));
+            end else if (chop_gd !== 1'b0) begin
+                check(0, $sformatf("guard high with no swap, channel %0d", c));
+            end
+        end
+
+        // Every change of the outputs after done must be one of the sampled swaps
+        always @(chop_ph)
+            if (done === 1'b1)
+                phase_changes++;
+
+        always @(posedge chop_gd)
+            if (done === 1'b1)
+                guard_rises++;
+
         // Reset test
         task automatic check_reset_values(input string when);
             check(cal === 1'b0, $sformatf("cal low %s, channel %0d", when, c));
             check(done === 1'b0, $sformatf("done low %s, channel %0d", when, c));
             check(strobe === 1'b0, $sformatf("strobe low %s, channel %0d", when, c));
             check(trim === 7'd64, $sformatf("trim at mid-scale %s, channel %0d", when, c));
+            check(chop_ph === 1'b0 && chop_gd === 1'b0,
+                  $sformatf("chop_ph and chop_gd low %s, channel %0d", when, c));
         endtask
 
         initial rst_n = 1'bx;
@@ -295,6 +395,7 @@ module lep_cal_tb;
             logic [6:0] final_code;
             real residual_v;
             real limit_v;
+            int settled_swaps;
             bit at_first_edge;
             bit at_second_edge;
 
@@ -365,6 +466,22 @@ module lep_cal_tb;
             check(trim === final_code && done === 1'b1 && cal === 1'b0 && strobe === 1'b0 &&
                   strobe_count == 7 && cal_rises == 1 && done_rises == 1,
                   $sformatf("outputs hold after done, channel %0d", c));
+
+            // Chopping after done, then chop falls at a random point of a chop period
+            check(!chopped_early, $sformatf("no chopping before done, channel %0d", c));
+            check(swaps >= 2 * CHOP_RUNS, $sformatf("%0d swaps after done, channel %0d", swaps, c));
+            #(between(0, 2 * CHOP_HALF * CHOP_PERIOD, c, 10));
+            chop = 1'b0;
+            #(2 * CHOP_HALF * CHOP_PERIOD);
+            check(chop_ph === 1'b0 && chop_gd === 1'b0,
+                  $sformatf("phase A within one chop period of chop falling, channel %0d", c));
+            settled_swaps = swaps;
+            #(4 * CHOP_HALF * CHOP_PERIOD);
+            check(chop_ph === 1'b0 && chop_gd === 1'b0 && swaps == settled_swaps,
+                  $sformatf("phase A held after chop fell, channel %0d", c));
+            check(phase_changes == swaps && guard_rises == swaps,
+                  $sformatf("%0d swaps, %0d phase changes and %0d guard pulses, channel %0d",
+                            swaps, phase_changes, guard_rises, c));
         endtask
 
         initial begin

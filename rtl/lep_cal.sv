@@ -1,20 +1,24 @@
 `timescale 1ns / 1ps
 
-// Start-up offset calibration of the amplifier by successive approximation.
-// The first clock edge after reset release raises cal, which shorts the inputs to
-// the common mode, and the next period is left for the amplifier to settle. Each
-// following period tries one trim bit, MSB first: the comparator is strobed at the
-// falling edge and its decision is taken at the next rising edge, together with
-// the next trial code. After the last bit cal falls, done rises and the code holds
-// until the next reset.
+// Start-up offset calibration of the amplifier by successive approximation, and
+// the chopper phases of the chopped mode once it is done. The first edge after
+// reset release raises cal for a settling period, then each period tries one trim
+// bit, MSB first, strobing the comparator at the falling edge and taking its
+// decision at the next rising edge. After the last bit cal falls, done rises and
+// the code holds until the next reset. While chop and done are high, chop_ph swaps
+// the choppers every five chop_clk periods and chop_gd marks the period after each swap.
 module lep_cal (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       dec,
+    input  logic       chop,
+    input  logic       chop_clk,
     output logic       cal,
     output logic       strobe,
     output logic [6:0] trim,
-    output logic       done
+    output logic       done,
+    output logic       chop_ph,
+    output logic       chop_gd
 );
 
     logic [2:0] step;
@@ -70,5 +74,45 @@ module lep_cal (
     end
 
     assign strobe = strobe_rise ^ strobe_fall;
+
+    // Run condition, synchronised to chop_clk
+    // Every flop on chop_clk holds its reset value until done rises, many clk
+    // periods after release, so the release of rst_n needs no timing against
+    // chop_clk.
+    logic       run_meta;
+    logic       run_sync;
+    logic [2:0] chop_count;
+
+    always_ff @(posedge chop_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            run_meta <= 1'b0;
+            run_sync <= 1'b0;
+        end else begin
+            run_meta <= chop & done;
+            run_sync <= run_meta;
+        end
+    end
+
+    // Half periods of five chop_clk periods
+    // A stop in phase B runs on to the end of its half period, so the choppers
+    // return to phase A through a whole half period and a guard like any other
+    // swap. A stop in phase A takes effect at once.
+    always_ff @(posedge chop_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            chop_count <= 3'd0;
+            chop_ph <= 1'b0;
+            chop_gd <= 1'b0;
+        end else if (!run_sync && !chop_ph) begin
+            chop_count <= 3'd0;
+            chop_gd <= 1'b0;
+        end else if (chop_count == 3'd4) begin
+            chop_count <= 3'd0;
+            chop_ph <= ~chop_ph;
+            chop_gd <= 1'b1;
+        end else begin
+            chop_count <= chop_count + 3'd1;
+            chop_gd <= 1'b0;
+        end
+    end
 
 endmodule

@@ -13,7 +13,7 @@ export SDC_FILE = $(LEP_FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Floorplan
-# About 60 cells before buffering, in a core that still takes two pairs of
+# About 85 cells before buffering, in a core that still takes two pairs of
 # the platform's power straps each way.
 export DIE_AREA = 0 0 70 70
 export CORE_AREA = 5.52 5.44 64.4 64.6
