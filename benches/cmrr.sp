@@ -1,7 +1,5 @@
-* LEPBRIDGE cmrr: CMRR at 50 Hz after a trim search by alterparam
+* LEPBRIDGE cmrr: CMRR at 50 Hz after a trim search by alter
 .include $ROOT/spice/lep_afe.spice
-.param calon=1
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=1
 
 * Supplies and bias
 Vdda vdda 0 {vdd}
@@ -16,17 +14,19 @@ Vdn bn bcm dc 0 ac -0.5
 Rap bp inp 2.5k
 Ran bn inn 2.5k
 
-* Calibration controls through kit cells
-Vcal calin 0 {calon*dvdd}
-Vt0 tin0 0 {b0*dvdd}
-Vt1 tin1 0 {b1*dvdd}
-Vt2 tin2 0 {b2*dvdd}
-Vt3 tin3 0 {b3*dvdd}
-Vt4 tin4 0 {b4*dvdd}
-Vt5 tin5 0 {b5*dvdd}
-Vt6 tin6 0 {b6*dvdd}
+* Calibration controls through kit cells: cal high, trim at mid-scale to start
+Vcal calin 0 {dvdd}
+Vt0 tin0 0 0
+Vt1 tin1 0 0
+Vt2 tin2 0 0
+Vt3 tin3 0 0
+Vt4 tin4 0 0
+Vt5 tin5 0 0
+Vt6 tin6 0 {dvdd}
 xtcal calin 0 0 dvdd dvdd cal sky130_fd_sc_hd__buf_2
 xtstb 0 0 0 dvdd dvdd strobe sky130_fd_sc_hd__buf_2
+xtph 0 0 0 dvdd dvdd chop_ph sky130_fd_sc_hd__buf_2
+xtgd 0 0 0 dvdd dvdd chop_gd sky130_fd_sc_hd__buf_2
 xt0 tin0 0 0 dvdd dvdd trim0 sky130_fd_sc_hd__buf_2
 xt1 tin1 0 0 dvdd dvdd trim1 sky130_fd_sc_hd__buf_2
 xt2 tin2 0 0 dvdd dvdd trim2 sky130_fd_sc_hd__buf_2
@@ -36,30 +36,35 @@ xt5 tin5 0 0 dvdd dvdd trim5 sky130_fd_sc_hd__buf_2
 xt6 tin6 0 0 dvdd dvdd trim6 sky130_fd_sc_hd__buf_2
 
 xdut inp inn outp outn ibias cal strobe trim0 trim1 trim2 trim3 trim4 trim5 trim6 dec
-+ vdda dvdd 0 lep_afe
++ chop_ph chop_gd vdda dvdd 0 lep_afe
 Clp outp 0 20p
 Cln outn 0 20p
 xdecload dec 0 0 dvdd dvdd decl sky130_fd_sc_hd__buf_2
 
 .control
-* trim search as the logic does it: the trial bit stays when the output is positive
+* trim search as the logic does it: the trial bit stays when the output is
+* positive. The trim inputs are moved by alter, not alterparam, because a
+* reset expands the whole netlist again (about 1 s a reset at tt).
+let dv = @vdvdd[dc]
+let residual = 0
 foreach bit 6 5 4 3 2 1 0
-  alterparam b$bit = 1
-  reset
+  alter vt$bit dc = $&dv
   op
   let residual = v(outp)-v(outn)
   if residual lt 0
-    alterparam b$bit = 0
+    alter vt$bit dc = 0
   end
 end
-reset
-op
-let residual_mv = (v(outp)-v(outn))*1000
+* the last operating point holds the final code when its bit stayed
+if residual lt 0
+  op
+  let residual = v(outp)-v(outn)
+end
+let residual_mv = residual*1000
 print residual_mv
 
 * differential and common-mode gain at 50 Hz, calibration off
-alterparam calon = 0
-reset
+alter vcal dc = 0
 ac lin 1 50 50
 let point = mag(v(outp)-v(outn))
 set last = $curplot

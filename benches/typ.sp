@@ -1,4 +1,6 @@
-* LEPBRIDGE typ: power-up, calibration, then one period of 1 kHz
+* LEPBRIDGE typ: power-up, calibration, one period of 1 kHz, then the chopped
+* mode at zero input; writes the waveforms of the datasheet's calibration and
+* chopper-ripple plots
 .include $ROOT/spice/lep_afe.spice
 .include $ROOT/spice/lepbridge.spice
 
@@ -14,21 +16,29 @@ Rclk clks clk 50
 Vrst rsts 0 pwl 0 0 70u 0 70.02u {dvdd}
 Rrst rsts rst_n 50
 
-* Bridge at vdda/2; 2 mV peak differential at 1 kHz from 260 us, after done
+* Bridge at vdda/2; 2 mV peak differential at 1 kHz from 260 us, after done,
+* for one period only
 Vcm bcm 0 pwl 0 0 10u {vdd/2}
-Vdp bp bcm sin 0 1m 1k 260u
-Vdn bn bcm sin 0 -1m 1k 260u
+Bdp bp bcm v = (time > 260u && time < 1260u) ? 1m*sin(2*pi*1k*(time-260u)) : 0
+Bdn bn bcm v = (time > 260u && time < 1260u) ? -1m*sin(2*pi*1k*(time-260u)) : 0
 Rap bp inp 2.5k
 Ran bn inn 2.5k
 
-xdut inp inn outp outn ibias clk rst_n done vdda dvdd 0 lepbridge
+* Continuous mode until 1260 us, then chop rises and chop_clk runs at 500 kHz
+* from 1261 us: the choppers swap every 10 us from about 1273 us (f = 50 kHz)
+Vchop chops 0 pwl 0 0 1260u 0 1260.02u {dvdd}
+Rchop chops chop 50
+Vchopclk chopclks 0 pulse 0 {dvdd} 1261u 20n 20n 0.98u 2u
+Rchopclk chopclks chop_clk 50
+
+xdut inp inn outp outn ibias clk rst_n done chop chop_clk vdda dvdd 0 lepbridge
 Clp outp 0 20p
 Cln outn 0 20p
 Cdone done 0 5f
 Vhalf half 0 {dvdd/2}
 
 .control
-tran 100n 1260u
+tran 100n 1320u
 let vo = v(outp)-v(outn)
 meas tran t_done when v(done)=v(half) rise=1
 let done_us = (t_done-70e-6)*1e6
@@ -46,5 +56,17 @@ let gain_db = db(amplitude/2e-3)
 meas tran i_vdda avg i(Vdda) from=260u to=1260u
 let idd_ma = -i_vdda*1000
 print done_us gain_db idd_ma
+
+* waveforms for the datasheet: calibration up to 260 us, the chopped ripple
+* after 1260 us
+let trim_code = 0*v(half)
+let weight = 1
+foreach node trim0 trim1 trim2 trim3 trim4 trim5 trim6
+  let trim_code = trim_code + weight*(v(xdut.$node) gt v(half))
+  let weight = weight*2
+end
+set wr_singlescale
+set wr_vecnames
+wrdata typ_waveform.txt vo v(xdut.cal) v(xdut.strobe) v(xdut.dec) v(done) trim_code v(xdut.chop_ph)
 .endc
 .end

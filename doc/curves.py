@@ -176,16 +176,22 @@ def noise_density(folders, run):
     return save(figure, "noise_density.png")
 
 
-def calibration(folders, run):
-    bench = find_bench(folders, "cal")
+def typ_waveform(folders):
+    """Columns of the typ bench's waveform file at tt (the only waveform the benches write)."""
+    bench = find_bench(folders, "typ")
     paths = dict(corner_folders(bench)).get("tt")
     if not paths:
         raise DataError(f"no tt run under {bench}")
-    first = sorted(paths, key=lambda path: int(path.rsplit("_", 1)[1]) if "_sample_" in path else 0)[0]
-    sample = first.rsplit("_sample_", 1)[1] if "_sample_" in first else "nominal"
-    names = ["time", "vo", "v(xdut.cal)", "v(xdut.strobe)", "v(xdut.dec)", "v(done)", "trim_code"]
-    time, output, cal, strobe, dec, done, code = read_columns(
-        os.path.join(first, "cal_waveform.txt"), names)
+    names = ["time", "vo", "v(xdut.cal)", "v(xdut.strobe)", "v(xdut.dec)", "v(done)", "trim_code",
+             "v(xdut.chop_ph)"]
+    return read_columns(os.path.join(paths[0], "typ_waveform.txt"), names)
+
+
+def calibration(folders, run):
+    time, output, cal, strobe, dec, done, code, _ = typ_waveform(folders)
+    keep = time < 260e-6
+    time, output, cal, strobe, dec, done, code = (
+        trace[keep] for trace in (time, output, cal, strobe, dec, done, code))
     time_us = time * 1e6
     dvdd = max(np.max(done), np.max(cal))
 
@@ -196,7 +202,7 @@ def calibration(folders, run):
     settled = output[time_us > 15] * 1e3
     span = max(np.max(settled) - np.min(settled), 1.0)
     analog.set_ylim(np.min(settled) - 0.1 * span, np.max(settled) + 0.25 * span)
-    analog.set_title(f"Power-up and calibration, run {run}, tt, sample {sample}")
+    analog.set_title(f"Power-up and calibration, run {run}, typ bench, tt")
 
     for offset, (name, trace) in enumerate([("done", done), ("dec", dec), ("strobe", strobe),
                                             ("cal", cal)]):
@@ -215,11 +221,31 @@ def calibration(folders, run):
         axes.axvline(70, color="grey", lw=0.8, ls=":")
         axes.grid(True, lw=0.3)
     top = analog.get_ylim()[1]
-    for time_mark, text in ((70, "rst_n rises"), (290, "cm to -0.25 V"), (350, "2 mV step")):
-        analog.axvline(time_mark, color="grey", lw=0.8, ls=":")
-        analog.text(time_mark + 3, top - 0.12 * span, text, fontsize=8, color="grey", va="top")
+    analog.text(73, top - 0.12 * span, "rst_n rises", fontsize=8, color="grey", va="top")
     figure.tight_layout()
     return save(figure, "calibration.png")
+
+
+def chop_ripple(folders, run):
+    time, output, *_, phase = typ_waveform(folders)
+    keep = time > 1255e-6
+    time_us, output, phase = time[keep] * 1e6, output[keep], phase[keep]
+    figure, (analog, logic) = plt.subplots(
+        2, 1, figsize=(8, 4), sharex=True, gridspec_kw={"height_ratios": [3, 1]})
+    analog.plot(time_us, output * 1e3, color="#1f77b4", lw=1)
+    analog.set_ylabel("outp - outn (mV)")
+    analog.set_title(f"Chopped mode at zero input, f = 50 kHz, run {run}, typ bench, tt")
+    logic.plot(time_us, phase / np.max(phase), color="#d62728", lw=1)
+    logic.set_yticks([0, 1], ["A", "B"])
+    logic.set_ylabel("chop_ph")
+    logic.set_xlabel("Time (µs)")
+    logic.set_xlim(time_us[0], time_us[-1])
+    for axes in (analog, logic):
+        axes.axvline(1260, color="grey", lw=0.8, ls=":")
+        axes.grid(True, lw=0.3)
+    analog.text(1261, analog.get_ylim()[1], "chop rises", fontsize=8, color="grey", va="top")
+    figure.tight_layout()
+    return save(figure, "chop_ripple.png")
 
 
 def model_folder(folders):
@@ -338,6 +364,7 @@ PICTURES = {
     "calibration": calibration,
     "offset_code": offset_code,
     "dc_transfer": dc_transfer,
+    "chop_ripple": chop_ripple,
     "block_diagram": block_diagram,
 }
 
