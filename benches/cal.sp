@@ -46,7 +46,17 @@ Vhalf half 0 {dvdd/2}
 
 .control
 save v(outp) v(outn) v(done) v(half) v(dvdd) v(xdut.dec) v(xdut.cal) v(xdut.strobe) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5) v(xdut.trim6) v(xdut.chop_ph) i(vip) i(vin)
+* XSPICE devices (lep_cal in d_cosim and its bridges) make ngspice lower trtol
+* to 1 for the whole circuit. The comparator's decisions during calibration
+* need that step control: at trtol 7 one tt sample of ten took another code.
+* The chopped tail from 389 us holds averages of settled linear waveforms, so
+* it resumes at the default tolerance of 7 that the other transient benches
+* run at (about half its time points).
+stop when time > 389u
 tran 200n 554u
+set xtrtol=7
+delete all
+resume
 let vo = v(outp)-v(outn)
 let vc = (v(outp)+v(outn))/2
 

@@ -38,7 +38,14 @@ Cdone done 0 5f
 Vhalf half 0 {dvdd/2}
 
 .control
+* XSPICE devices make ngspice lower trtol to 1 for the whole circuit, which the
+* comparator's decisions need during calibration (done at about 240 us). From
+* 250 us the run resumes at the default tolerance of 7 (as the cal bench's tail).
+stop when time > 250u
 tran 100n 1320u
+set xtrtol=7
+delete all
+resume
 let vo = v(outp)-v(outn)
 meas tran t_done when v(done)=v(half) rise=1
 let done_us = (t_done-70e-6)*1e6
