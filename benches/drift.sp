@@ -79,26 +79,26 @@ set last = $curplot
 setplot const
 let cont_offset_125_uv = {$last}.point
 
-* chopped mode: mean over two whole chop periods [30 us, 70 us], after a
+* chopped mode: mean over one whole chop period [30 us, 50 us], after a
 * settling period, at the same three temperatures
 option temp = 27
-tran 50n 70u
+tran 200n 50u
 let vo = v(outp)-v(outn)
-meas tran mean avg vo from=30u to=70u
+meas tran mean avg vo from=30u to=50u
 set last = $curplot
 setplot const
 let chop_offset_27_uv = {$last}.mean/20*1e6
 option temp = -40
-tran 50n 70u
+tran 200n 50u
 let vo = v(outp)-v(outn)
-meas tran mean avg vo from=30u to=70u
+meas tran mean avg vo from=30u to=50u
 set last = $curplot
 setplot const
 let chop_offset_m40_uv = {$last}.mean/20*1e6
 option temp = 125
-tran 50n 70u
+tran 200n 50u
 let vo = v(outp)-v(outn)
-meas tran mean avg vo from=30u to=70u
+meas tran mean avg vo from=30u to=50u
 set last = $curplot
 setplot const
 let chop_offset_125_uv = {$last}.mean/20*1e6
