@@ -11,15 +11,18 @@ logic from a 1.62 to 1.98 V supply, over -40 to 125 °C.
 The table holds every row of the specification and the project's own rows with
 the worst figure over the five corners (tt, ss_cold, ss_hot, ss_hot_rlow and
 ff_hot), both ends of the bridge common-mode range and ten fixed-seed mismatch
-samples where the row has them. Run S8 is `bash .ci/run` in a fresh clone of
-commit 0eea619, which runs `signoff run` on every configuration in signoff/;
-all of them ended SIGNOFF PASS. "cm" is the shift of the bridge common mode
+samples where the row has them. Run S10 is `bash .ci/run` in a fresh clone of
+commit 5731d2c, which runs `signoff run` on every configuration in signoff/;
+all of them ended SIGNOFF PASS. Every row of the specification is taken with
+chop low, the choppers static in phase A and their on-resistance in the path. "cm" is the shift of the bridge common mode
 from VDDA/2. "lep_core, lep_sf, lep_omir extracted" means that the three drawn
 blocks were simulated from their extractions (capacitance only) and every other
 block from its schematic with estimated wire loads. The comparator bench contains lep_comp, lep_ls and
 lep_bias alone. "no analog corner" marks the logic and flow rows, whose benches
 run once: the logic bench at no analog corner, the flow at the kit's slow and
-fast Liberty corners. In S8 every row is met and signoff/pending is empty.
+fast Liberty corners. In S10 every row is met. signoff/pending holds what is
+not built yet (the layouts of lep_chop_in, lep_chop_out and lep_nov, and the
+model's chopped mode) and the CI time, which is over its aim (README).
 
 .. include:: summary_table.rst
 
@@ -42,6 +45,12 @@ vcm and trims the offset with a 7-bit successive-approximation search of the
 current DAC at the summing nodes, using the comparator on the outputs. done
 then rises, and the amplifier runs on the bridge with the code held until the
 next reset.
+
+With chop high after done, three choppers swap the signal path at 50 kHz
+(Chopped mode, below): lep_chop_in at the input pins, a lep_chop_out between
+the outputs and the feedback cell, and a lep_chop_out between lep_omir and the
+output pins. The amplifier between them sees the same circuit in both phases,
+and its offset and 1/f noise move to 50 kHz.
 
 Pins
 ----
@@ -78,6 +87,15 @@ Pins
      - out
      - DVDD
      - high once the trim code is set
+   * - chop
+     - in
+     - DVDD
+     - high for the chopped mode; the choppers run only while chop and done
+       are high, and hold phase A otherwise
+   * - chop_clk
+     - in
+     - DVDD
+     - 500 kHz chopper clock; the choppers swap every five periods (50 kHz)
    * - vdda
      - supply
      -
@@ -126,9 +144,20 @@ Block diagram
    * - lep_comp
      - preamplifier, latch with a hold latch, thick-oxide inverter on DVDD
    * - lep_ls
-     - 1.8 V to 5 V level shifter
+     - 1.8 V to 5 V level shifter (cal, strobe, chop_ph, chop_gd)
+   * - lep_chop_in
+     - input chopper, four PMOS switches of 100/0.5 µm with their n-wells on
+       the pin side, 154 Ω at 2.0 V, ss, 125 °C and 4.5 V
+   * - lep_chop_out
+     - output and feedback chopper, four PMOS switches of 10/0.5 µm with their
+       n-wells on vdda, and a park switch from a to b; 1.5 kΩ at 2.3 V, ss,
+       -40 °C and 4.5 V
+   * - lep_nov
+     - 5 V two-phase generator, break before make on all three choppers, the
+       park phase of the output chopper during the 2 µs guard
    * - lep_cal
-     - successive-approximation calibration search in SystemVerilog
+     - successive-approximation calibration search, then the chopper phases
+       from chop_clk, in SystemVerilog
 
 Operating conditions
 --------------------
@@ -211,10 +240,167 @@ the next reset.
 
 The first edge comes up to one period after the release, so done rises 160 to
 180 µs after it, within the specification's 200 µs. The cal bench releases rst_n
-at 70 µs, half a period from the clock edges, and done rises 170.04 µs later at
-every corner in S8. From mid-scale the trim reaches at least 17.63 mV at the
-input in its shorter direction (ss_hot_rlow in S8), against the specification's
+at 70 µs, half a period from the clock edges, and done rises 170.03 to 170.04 µs
+later at every corner in S10. From mid-scale the trim reaches at least 17.64 mV
+at the input in its shorter direction (ss_hot_rlow in S10), against the specification's
 16 mV.
+
+Chopped mode
+------------
+
+The chopped mode is an addition beyond the specification, which names it as
+later work. While chop is low the three choppers hold phase A and the amplifier
+is the continuous one that every row above signs off, with the choppers'
+on-resistance in its path. Once done is high and chop is high, lep_cal divides
+chop_clk (500 kHz) by ten: chop_ph swaps every five periods (f = 50 kHz), and
+chop_gd is high for the first period (2 µs) after each swap. lep_nov turns each
+edge of chop_ph into break-before-make phases for the three choppers:
+lep_chop_in at the pins and lep_chop_out in the feedback path swap together,
+and the output chopper, also a lep_chop_out, opens both of its pairs while
+chop_gd is high and parks obp on obn, so the outputs hold on their load while
+the V-to-I cells' copies settle to the swapped input. Within one period of chop
+falling the choppers are back in phase A, and they hold phase A through reset
+and calibration (logic bench).
+
+The cal bench takes the chopped rows in its tail, after its continuous-mode
+figures and on the trim that lep_cal found: chop rises at 390 µs, chop_clk
+runs from 391 µs, and each figure is the mean over one whole chop period (20 µs)
+from the first swap t1 on. The input is zero over [t1+10, t1+30] µs, a 2 mV
+differential step over [t1+50, t1+70] µs, +50 mV over [t1+90, t1+110] µs and
+-50 mV over [t1+130, t1+150] µs. The tail runs at ngspice's default time-step
+tolerance (design notes). All rows are the project's own, over ten mismatch
+samples at each of the five corners, in run S10:
+
+.. list-table:: Chopped mode against continuous mode, ten samples a corner (noise and range_design: one run a corner; cm -0.25 V for range_design)
+   :header-rows: 1
+
+   * - Corner
+     - chop_gain (dB)
+     - continuous gain, function (dB)
+     - chop_gain_match, at most (dB)
+     - chop_offset, at most (µV)
+     - continuous offset_trimmed, at most (mV)
+     - chop_ripple, at most (mV pk-pk)
+     - ripple over continuous residual
+     - chop_input_current, at most (nA)
+     - chopped noise at 10 Hz, estimate (nV/√Hz)
+     - continuous noise_1k (nV/√Hz)
+     - error at ±50 mV, choppers running (%)
+     - range_design, choppers static (%)
+   * - tt
+     - 25.934 to 26.005
+     - 25.958 to 26.028
+     - 0.024
+     - 0.051
+     - 0.174
+     - 6.94
+     - 2.00 to 2.26
+     - 6.13
+     - 20.9
+     - 28.4
+     - 0.024
+     - 0.005
+   * - ss_cold
+     - 25.938 to 26.009
+     - 25.963 to 26.035
+     - 0.026
+     - 0.101
+     - 0.190
+     - 7.55
+     - 1.99 to 2.03
+     - 5.92
+     - 18.4
+     - 25.4
+     - 0.083
+     - 0.090
+   * - ss_hot
+     - 25.902 to 25.973
+     - 25.930 to 26.001
+     - 0.029
+     - 0.068
+     - 0.190
+     - 7.53
+     - 1.99 to 2.23
+     - 6.01
+     - 25.8
+     - 35.4
+     - 0.033
+     - 0.022
+   * - ss_hot_rlow
+     - 25.908 to 25.976
+     - 25.931 to 25.998
+     - 0.024
+     - 0.082
+     - 0.159
+     - 6.37
+     - 2.00 to 2.48
+     - 6.01
+     - 24.7
+     - 32.8
+     - 0.136
+     - 0.019
+   * - ff_hot
+     - 25.915 to 25.983
+     - 25.936 to 26.005
+     - 0.022
+     - 0.045
+     - 0.158
+     - 6.34
+     - 2.00 to 2.40
+     - 7.16
+     - 24.5
+     - 32.6
+     - 0.113
+     - 0.046
+
+Limits (the project's own): chop_gain 25.6 to 26.4 dB, chop_gain_match 0.1 dB,
+chop_offset 20 µV, chop_ripple 10 mV, chop_input_current 50 nA, chopped noise
+40 nV/√Hz at 10 Hz, range_design 1%; the error with the choppers running is
+printed, not a row.
+
+The chopped offset is the mean of the output over a whole period divided by
+20; the offset left by calibration (up to 0.190 mV in continuous mode) is
+moved to 50 kHz, where it is the ripple: a square wave of twice the residual at
+the output, peak to peak, 1.99 to 2.48 times the continuous residual of the same run.
+At ±50 mV the chopped output is within 0.136% of the chopped small-signal
+gain times the input (printed, not a row), against 0.090% with the choppers
+static (range_design).
+
+.. figure:: chop_ripple.png
+   :width: 100%
+
+   The chopped output at zero input after chop rises at 1260 µs, typ bench at
+   tt, run S10: a square wave at 50 kHz of twice the calibrated residual, which
+   holds for the 2 µs guard after each swap.
+
+Offset drift. The drift bench finds the trim code at 27 °C by the same search as
+the cmrr bench, holds it, and takes the offset at -40, 27 and 125 °C: by
+operating points in continuous mode, and as the mean over one whole chop period
+with the phases running. At tt over four samples in run S10 the continuous
+offset moves by 0.64 to 1.62 µV/°C (printed, no row) and the chopped one by
+0.00002 to 0.0005 µV/°C (row chop_drift_design, at most 0.1 µV/°C).
+
+Noise. ngspice has no periodic noise analysis, so the chopped-mode noise is an
+estimate from .noise of the circuit held in phase A, as the plan gives it: the
+output chopper folds the output noise at each odd harmonic n·f (n = 1 to 199)
+down to baseband with weight 8/(π²n²), and the sum is referred to the input by
+the gain at 1 kHz. Below f this replaces the 1/f noise by the density near f and
+its odd multiples. The noise bench prints the estimate at 10 Hz and 1 kHz
+(chop_vn_10_nv, chop_vn_1k_nv), and the phase-A input density at 50 kHz beside
+it (chop_floor_50k_nv). The estimate is 25.8 nV/√Hz at
+worst (ss_hot) in run S10, against 40 nV/√Hz at 10 Hz (row
+chop_noise_design); in continuous mode the density at 1 kHz is 35.4 nV/√Hz at ss_hot. The
+estimate lies below the density at 50 kHz because the harmonics from n = 3 on
+see the closed-loop roll-off above 100 kHz.
+
+Not built yet, and on signoff/pending: the layouts of lep_chop_in, lep_chop_out
+and lep_nov (so the swapped nodes carry no wire yet), and the model's chopped
+mode (model/lep_amp.sv models the continuous amplifier).
+
+Deviations from the plan: chop_clk is 500 kHz and lep_cal makes f = chop_clk/10
+with a 2 µs guard, where the plan had lep_cal gate chop_clk straight into one
+lep_ls; lep_cal's outputs chop_ph and chop_gd reach lep_nov through two lep_ls,
+one each; f is 50 kHz, not the 100 kHz first planned (design notes).
 
 Changes from the ECG original
 -----------------------------
@@ -229,53 +415,52 @@ source followers ahead of the V-to-I cells. We changed four things.
   lift the bridge common mode by one VGS, which leaves room for the cascoded
   tails of the NMOS cells below them. Every signal-path device keeps
   at least 50 mV of VDS - VDSAT at rest and at ±0.5 V per output side (65.7 mV
-  worst, ss_cold, in S8).
+  worst, ss_cold, in S10).
 * gm boosting of the followers. The plain differential pairs of the original
   become flipped voltage followers, whose local loop divides their 1/gm so that
   the 2/gm term stays far below RS. The NMOS followers sit in isolated p-wells
   tied to their sources, so body effect neither scales the gain nor moves it
   with the common mode.
 * A bridge band of 10 Hz to 10 kHz in place of 0.1 to 200 Hz. The closed-loop
-  bandwidth (-3 dB from the gain at 1 kHz, ac bench) is 96.7 kHz (ss_hot) to
-  128.8 kHz (ff_hot) over the corners and both common-mode ends in S8, so the
+  bandwidth (-3 dB from the gain at 1 kHz, ac bench) is 106.8 kHz (ss_hot) to
+  145.3 kHz (ss_hot_rlow) over the corners and both common-mode ends in S10, so the
   gain holds to
   10 kHz. RS and RF are 10 kΩ and 200 kΩ of 5 kΩ units, which keeps their
   thermal noise inside the 40 nV/√Hz budget at 1 kHz.
 * An offset trim. SKY130 mismatch leaves millivolts at the input (up to 3.4 mV
-  over the samples of S8), so a 7-bit current DAC at the summing nodes and a
+  over the samples of S10), so a 7-bit current DAC at the summing nodes and a
   comparator on the outputs trim it at start-up.
 
 Curves
 ------
 
-The curves are drawn by doc/curves.py from the bench files of S8: the ac bench
+The curves are drawn by doc/curves.py from the bench files of S10: the ac bench
 at the five corners and both common-mode ends, the noise bench at tt and ss_hot,
-the cal bench at tt with mismatch sample 1, and the trim codes and DC sweeps of
-the model bench at the five corners.
+the typ bench at tt, and the trim codes and DC sweeps of the model bench at the
+five corners.
 
 .. figure:: gain_frequency.png
    :width: 100%
 
    Closed-loop gain through 2.5 kΩ arms into 20 pF at the five corners, run
-   S8. The right panel shows the band with the limits of 25.6 and 26.4 dB.
+   S10. The right panel shows the band with the limits of 25.6 and 26.4 dB.
 
 .. figure:: noise_density.png
    :width: 100%
 
    Input-referred noise density from .noise at tt and at ss_hot, the corner
-   with the most noise at 1 kHz, run S8. The bench stops at 1 kHz.
+   with the most noise at 1 kHz, run S10. The bench stops at 1 kHz.
 
-In S8 the largest noise groups at ss_hot are the follower current sources,
+In S10 the largest noise groups at ss_hot are the follower current sources,
 shunts and feedback tails (19.0 nV/√Hz), the input followers (18.5), RS (16.3)
-and the PMOS followers (10.6), out of 35.3 nV/√Hz in all.
+and the PMOS followers (10.6), out of 35.4 nV/√Hz in all; the input chopper's
+switches and lep_sf's series switches together give 4.1 nV/√Hz.
 
 .. figure:: calibration.png
    :width: 100%
 
    Power-up and calibration of the whole circuit with lep_cal in d_cosim, run
-   S8, tt, sample 1. The supplies ramp in 10 µs, rst_n rises at 70 µs, the
-   bridge common mode steps from +0.25 V to -0.25 V at 290 µs and a 2 mV
-   differential step is applied at 350 µs.
+   S10, typ bench, tt. The supplies ramp in 10 µs and rst_n rises at 70 µs.
 
 The three blocks of the signal path are drawn by hand, each by a short Magic
 script in layout/, and every bench simulates their extractions. lep_core is two
@@ -288,7 +473,7 @@ PMOS followers in four n-wells ABBA, each tied to its own follower's source,
 under their matched current sources. lep_omir interdigitates each side's diode
 load and quarter mirror in one row under its cascodes. Each has zero DRC errors
 in Magic and KLayout and matches its schematic (signoff/lep_core.toml,
-lep_sf.toml and lep_omir.toml in S8, SIGNOFF PASS).
+lep_sf.toml and lep_omir.toml in S10, SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -298,12 +483,12 @@ lep_sf.toml and lep_omir.toml in S8, SIGNOFF PASS).
      - Area (µm²)
      - Extracted devices
      - Extracted capacitance (pF)
-     - Own row in S8
+     - Own row in S10
    * - lep_core
      - 756.8 × 274.4
      - 207,666
      - 368
-     - 23.68
+     - 22.49
      - core_gain 26.007 to 26.018 dB
    * - lep_sf
      - 176 × 153
@@ -375,6 +560,21 @@ device.
 
    lep_ls, the 1.8 V to 5 V level shifter.
 
+.. figure:: sch_lep_chop_in.png
+   :width: 100%
+
+   lep_chop_in, the input chopper.
+
+.. figure:: sch_lep_chop_out.png
+   :width: 100%
+
+   lep_chop_out, the output and feedback chopper with its park switch.
+
+.. figure:: sch_lep_nov.png
+   :width: 100%
+
+   lep_nov, the 5 V two-phase generator.
+
 Model
 -----
 
@@ -410,7 +610,8 @@ transient of lep_afe at 1 kHz and 10 kHz (5 mV peak at the input).
        fixed SEED
 
 While cal is high the model takes zero in place of the bridge difference, as
-the followers do on vcm. The fitted figures of S8 at each corner:
+the followers do on vcm. The fitted figures of S10 at each corner, with the
+choppers static in phase A:
 
 .. list-table::
    :header-rows: 1
@@ -426,47 +627,47 @@ the followers do on vcm. The fitted figures of S8 at each corner:
      - SNDR (dB)
    * - tt
      - 25.983
-     - 184.3
-     - 0.0009
+     - 181.9, 259.6
+     - 0.0150
      - -310.7
      - 0.019
-     - 0.0003
+     - 0.0039
      - 82.2
    * - ss_cold
      - 25.988
-     - 176.3
-     - 0.0157
+     - 138.9, 339.7
+     - 0.0143
      - -340.2
      - 0.397
-     - 0.0042
+     - 0.0038
      - 71.8
    * - ss_hot
      - 25.962
-     - 145.1
-     - 0.0019
+     - 174.4
+     - 0.0287
      - -372.9
      - 0.103
-     - 0.0005
+     - 0.0073
      - 78.8
    * - ss_hot_rlow
      - 25.963
-     - 181.1
-     - 0.0163
+     - 214.3
+     - 0.0009
      - -280.0
      - 0.086
-     - 0.0042
+     - 0.0003
      - 79.7
    * - ff_hot
      - 25.963
-     - 182.9
-     - 0.0142
+     - 215.7
+     - 0.0012
      - -284.9
      - -0.192
-     - 0.0037
+     - 0.0002
      - 76.4
 
-The two poles of every fit land together, so the response is that of a
-critically damped pair. The fit error is the largest difference in magnitude
+At ss_hot, ss_hot_rlow and ff_hot the two poles of the fit land together, a
+critically damped pair; at tt and ss_cold they are split. The fit error is the largest difference in magnitude
 between the model and the .ac response from 10 Hz to 20 kHz. The gain error (row model_gain,
 at most 0.1 dB) is the larger difference between the model and the
 transistor transient at 1 kHz and 10 kHz. The SNDR (row model_sndr, a stretch
@@ -478,13 +679,13 @@ its third harmonic from the cubic term (-72 dBc) leaves 1.8 dB of margin.
    :width: 100%
 
    Input offset of lep_afe against the trim code with cal high, from the .op
-   points of the model bench at the five corners, run S8.
+   points of the model bench at the five corners, run S10.
 
 .. figure:: dc_transfer.png
    :width: 100%
 
    DC transfer of lep_afe from the model bench's sweep, and its deviation from
-   the best straight line, at the five corners, run S8.
+   the best straight line, at the five corners, run S10.
 
 A circuit fault moves a model figure. With the planted fault
 dac_reference_double (the DAC's reference drawn at twice its units, so each
@@ -493,7 +694,7 @@ trim unit carries half its current) run F1 ran the model bench at tt
 b39eb8e with the fault's patch): the fitted trim step fell from -310.7 µV to
 -155.8 µV and the offset shift of the cal unit from 155.4 µV to 83.9 µV, while
 the gain error stayed at 0.0007 dB, since the model is refitted to the faulty
-circuit. In CI the fault fails trim_span (8.90 mV at ss_hot_rlow in S8).
+circuit. In CI the fault fails trim_span (8.90 mV at ss_hot_rlow in S10).
 
 Calibration logic
 -----------------
@@ -515,17 +716,23 @@ release), seven strobes, a trim code that holds while the comparator is
 strobed and after done, and the residual offset against half a step plus the
 comparator offset and the measured unsettled output, referred to the input. A reset test asserts rst_n
 in the middle of a search and checks every output, and any output that is x or
-z at any time counts as unknown. In S8 both runs passed 3602 checks each with
-no failure and no unknown output (rows logic_bench and logic_reset); the
-largest residual used 0.98 of its bound (channel 33). The planted fault
-lsb_trial_skipped, which stops the search one bit early, gives 54 failures in
-S8.
+z at any time counts as unknown. Each channel also runs the chopped mode:
+chop is high from the start, and chop_clk at 500 kHz with a phase of its own
+against clk. The bench checks that chop_ph and chop_gd stay low before done,
+that chop_ph swaps every five chop_clk periods after done with chop_gd high
+for the one period after each swap, and that phase A (chop_ph and chop_gd low)
+comes within one chop period of chop falling and holds after it. In S10 the
+two runs passed 7,554 (RTL) and 7,547 (gates, 72 cells) checks, 15,101 in all,
+with no failure and no unknown output (rows logic_bench and logic_reset); the
+largest residual used 0.977 of its bound. The planted fault lsb_trial_skipped,
+which stops the search one bit early, gives 54 failures in S10.
 
 `make sta` and the flow bench take lep_cal through the kit's stock OpenROAD
 flow (OpenROAD-flow-scripts on sky130hd, flow/lep_cal) on a 70 × 70 µm die and
 time it at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V)
 Liberty corners with a 5% derate, with the decision arriving 2 µs after the
-falling clock edge and rst_n timed at a quarter period. In S8 the worst setup
-slack is 197.72 ns (slow) and the worst hold slack 0.286 ns (fast), with no
+falling clock edge and rst_n timed at a quarter period; chop_clk is a clock of
+its own at 500 kHz. In S10 the worst setup slack is 197.789 ns (slow; 199.244 ns
+fast) and the worst hold slack 0.2025 ns (fast; 0.6717 ns slow), with no
 routing, DRC or antenna violation (rows flow_setup, flow_hold and
 flow_violations).

@@ -22,8 +22,14 @@ tt`). The signed-off circuit was then reviewed again from a fresh clone, its
 layout script, extraction and calibration waveforms (W1 to W5). S8 is `bash
 .ci/run` in a fresh clone of commit 0eea619, which runs every configuration in
 signoff/, with lep_core redrawn by hand and lep_sf and lep_omir drawn, all three
-extracted in every bench. Every case below has its run in place;
-signoff/pending is empty.
+extracted in every bench. The plan's chopped mode and hand layout were then
+reviewed by arithmetic (X1 to X5), and the chopped mode again against its
+first measurements (Y1 to Y5). S10 is `bash .ci/run` in a fresh clone of commit
+5731d2c with the chopped mode built: the three choppers and lep_nov from their
+schematics, the chopped rows in the cal bench's tail, and lep_core, lep_sf and
+lep_omir extracted. Every case below has its run in place. signoff/pending
+holds the layouts of lep_chop_in, lep_chop_out and lep_nov, the model's chopped
+mode and the CI time, which is over its aim in S10 (X5, Y5).
 
 .. list-table::
    :header-rows: 1
@@ -324,6 +330,106 @@ signoff/pending is empty.
      - The operating-point logs of the ac bench, which still start with gmin
        stepping in S8, and the two-solution and .nodeset runs of the design
        note.
+   * - X1
+     - The follower loops are too slow for chopping, and unequal: each swap
+       flips both V-to-I cells, and a cell with time constant τ keeps about
+       1 - 4fτ of a chopped signal.
+     - blocks chop_gain
+     - The premise (matched follower-loop crossovers) was wrong, see Y2: the
+       loss follows the input cell's compensation on its copy gates. CCP and
+       CCN halved, and a 2 µs guard after each swap (Y2).
+     - Rows chop_gain_design and chop_gain_match_design of the cal bench's
+       tail at every corner and sample in S10: 25.902 to 26.009 dB, within 0.029 dB of the continuous gain of the same run (ss_hot). The stb and
+       stb_local benches give the follower-loop margins of both cells
+       (pm_local 61.8° at ff_hot in S10).
+   * - X2
+     - Chop frequency, ripple and make before break: the nodes between the
+       choppers swing by the output at each swap, and a make-before-break
+       output chopper shorts the outputs.
+     - blocks chop_gain or chop_ripple
+     - Break before make on all three choppers (lep_nov), f = 50 kHz chosen
+       from the measured loss and ripple (design notes, Copies slower than a
+       swap), the ripple row at 10 mV.
+     - chop_gain_design and chop_ripple_design at every corner and sample in
+       S10 (ripple 7.55 mV at worst (ss_cold), 1.99 to 2.48 times the continuous residual of the same run).
+   * - X3
+     - NMOS switches in chop_in would give .noise negative thermal noise, so
+       noise_1k would read low or NaN.
+     - blocks noise_1k
+     - lep_chop_in and lep_chop_out are PMOS only; no NMOS switch is in the
+       signal path.
+     - noise_1k at every corner with the choppers in the path, phase A held:
+       35.4 nV/√Hz at ss_hot, of which the input chopper and lep_sf's series switches give 4.1 nV/√Hz in S10.
+   * - X4
+     - A wiring limit of 15 pF on lep_core cannot be met by any floorplan.
+     - blocks the project's row
+     - No row on wiring capacitance. lep_core.area_um2 holds, and the net
+       table below gives the signal nets with the well part on its own.
+     - lep_core.area_um2 in signoff/lep_core.toml (SIGNOFF PASS in S10,
+       207,666 µm²) and the table below.
+   * - X5
+     - The chop bench as drafted would push CI past 40 minutes.
+     - blocks the done condition
+     - No separate chop bench: the gain from a 2 mV step over whole periods,
+       the offset and ripple over a whole period, all in the cal bench's tail
+       (Y5); the drift bench at one corner with four samples.
+     - README, CPU time: 30 min 47 s of wall time and 212.5 CPU minutes for the
+       whole .ci/run in S10, over the 30 minutes and 180 CPU minutes aimed
+       at (design notes, Time steps of the chopped tail and Operating points
+       that start from zero).
+   * - Y1
+     - Terminal-tied wells in the output and feedback choppers clamp the
+       differential output near 0.7 V: in phase A the off switch's p+ on outp
+       is forward biased into a well on outn.
+     - blocks headroom, model_sndr, the chopped rows
+     - Two chopper cells: lep_chop_in keeps terminal-tied wells, lep_chop_out
+       (chop_out and chop_fb) has its wells on vdda and small switches.
+     - Row range_design (±50 mV against the small-signal gain, choppers
+       static, every corner): 0.005 to 0.090% (worst at ss_cold) in S10; the same figure with the
+       choppers running in the cal bench's tail (chop_range_error_pct, printed):
+       at most 0.136% (ss_hot_rlow). The planted fault chop_out_wells_on_terminal (lep_chop_out
+       with its wells on its terminals) fails range_design in S10's fault
+       runs. The headroom bench includes the choppers: least 65.7 mV (ss_cold, headroom_design).
+   * - Y2
+     - Capacitance on the feedback cell's copy gates cannot match the two
+       cells at every corner.
+     - blocks chop_gain
+     - lep_core's compensation capacitors CCP and CCN halved (42 × 42 µm),
+       after three recorded attempts at a 50 ns copy lag, and the plan's
+       fallback: a 2 µs guard after each swap in which lep_cal holds chop_gd
+       high and lep_nov parks the output chopper (design notes, Copies slower
+       than a swap, with the five-corner table before and after).
+     - The feasibility table of the design notes, and chop_gain_design and
+       chop_gain_match_design at every corner and sample in S10.
+   * - Y3
+     - The switches and the wire of the swapped nodes cost more gain than
+       budgeted.
+     - blocks chop_gain
+     - Small lep_chop_out switches (10/0.5 µm, 5.5 to 8.9 fF a terminal), f
+       = 50 kHz. The wire of the swapped nodes exists only in the assembled
+       layout of lep_afe, which is not drawn yet.
+     - chop_gain_match_design in S10 on the schematics with three blocks
+       extracted; the chopped gain on lep_afe's assembled extraction stays on
+       signoff/pending (layout_lep_chop_in, layout_lep_chop_out, layout_lep_nov)
+       until lep_afe is drawn.
+   * - Y4
+     - The ripple budget was broken by the feasibility runs at an assumed
+       residual.
+     - blocks chop_ripple_mv
+     - The ripple is taken on the calibrated circuit in the cal bench's tail,
+       at every corner and sample, with its ratio to the continuous residual of
+       the same run printed beside it.
+     - chop_ripple_design in S10: 7.55 mV at worst (ss_cold), 1.99 to 2.48 times the continuous residual of the same run.
+   * - Y5
+     - A separate chop bench would repeat the trim search in every run.
+     - risks the CI limit
+     - The chopped rows are taken in the cal bench's tail on lep_cal's own
+       trim; drift is one bench at tt with four samples; each bench's cost is
+       in the README's CPU table. The tail resumes at ngspice's default trtol
+       (design notes).
+     - README, CPU time, for S10: the cal bench took 6,041 s over its 50
+       runs and the drift bench 340 s over its four; the whole .ci/run
+       212.5 CPU minutes, over the 180 aimed at.
 
 Extracted capacitance of the core's signal nets
 -----------------------------------------------
