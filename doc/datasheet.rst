@@ -147,11 +147,12 @@ Block diagram
      - 1.8 V to 5 V level shifter (cal, strobe, chop_ph, chop_gd)
    * - lep_chop_in
      - input chopper, four PMOS switches of 100/0.5 µm with their n-wells on
-       the pin side, 154 Ω at 2.0 V, ss, 125 °C and 4.5 V
+       the pin side, 154 Ω at 2.0 V, ss, 125 °C and 4.5 V (sizing note in the
+       schematic)
    * - lep_chop_out
      - output and feedback chopper, four PMOS switches of 10/0.5 µm with their
        n-wells on vdda, and a park switch from a to b; 1.5 kΩ at 2.3 V, ss,
-       -40 °C and 4.5 V
+       -40 °C and 4.5 V (sizing note in the schematic)
    * - lep_nov
      - 5 V two-phase generator, break before make on all three choppers, the
        park phase of the output chopper during the 2 µs guard

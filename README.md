@@ -46,8 +46,8 @@ continuous one that the specification signs off.
 | lep_dac | xschem/lep_dac.sch | 7-bit binary NMOS current trim DAC of 179 nA units, one extra unit on sumn during calibration |
 | lep_comp | xschem/lep_comp.sch | preamplifier, latch with a hold latch, thick-oxide inverter on DVDD |
 | lep_ls | xschem/lep_ls.sch | 1.8 V to 5 V level shifter (four instances: cal, strobe, chop_ph, chop_gd) |
-| lep_chop_in | xschem/lep_chop_in.sch | input chopper: four PMOS switches of 100/0.5 µm, each n-well on its pin-side terminal, 154 Ω at 2.0 V, ss, 125 °C and 4.5 V |
-| lep_chop_out | xschem/lep_chop_out.sch | output and feedback chopper: four PMOS switches of 10/0.5 µm with their n-wells on vdda and a park switch from a to b; 1.5 kΩ at 2.3 V, ss, -40 °C and 4.5 V |
+| lep_chop_in | xschem/lep_chop_in.sch | input chopper: four PMOS switches of 100/0.5 µm, each n-well on its pin-side terminal, 154 Ω at 2.0 V, ss, 125 °C and 4.5 V (sizing note in the schematic) |
+| lep_chop_out | xschem/lep_chop_out.sch | output and feedback chopper: four PMOS switches of 10/0.5 µm with their n-wells on vdda and a park switch from a to b; 1.5 kΩ at 2.3 V, ss, -40 °C and 4.5 V (sizing note in the schematic) |
 | lep_nov | xschem/lep_nov.sch | 5 V two-phase generator, break before make on all three choppers, and the park phase of the output chopper during the guard after each swap |
 | lep_afe | spice/lep_afe.spice | the analog blocks joined by hand |
 | lepbridge | spice/lepbridge.spice | lep_afe with the calibration logic in d_cosim and its kit buffers; pins chop and chop_clk on DVDD |
@@ -207,7 +207,8 @@ three choppers, lep_nov and two more lep_ls, from their schematics.
 The chopped tail was not entered in this table before it was built; the
 estimate that it was planned on (design review Y5) was about 23 s for 100 µs
 of transient a run, at S7's cal rate. It runs 165 µs, and its first runs
-took 192 s a cal run at tt against S8's average of 91 s, because ngspice lowers the time-step
+(`signoff sim` of the cal bench at tt on commit 38430c4, ten runs) took 192 s
+a cal run against S8's average of 91 s, because ngspice lowers the time-step
 tolerance trtol to 1 for the whole circuit when it holds XSPICE devices, and
 each swap edge then took about 170 time points. The tail now resumes at the
 default trtol of 7, while calibration keeps the tight step that the
@@ -220,7 +221,8 @@ S10 took 30 min 47 s of wall time for the whole `.ci/run` (212.5 CPU minutes:
 12,581 s user and 171 s system), of which `signoff run signoff/lepbridge.toml`
 spent 1,558 s on its rows and 174 s on its faults. Both are over the aim of 30
 minutes and 180 CPU minutes on this machine (8 cores); signoff/pending carries
-this as ci_time. The chopped tail in all fifty cal runs (about 55 s a run) and
+this as ci_time. The chopped tail in all fifty cal runs (about 40% of each
+run, scaled from the time points of 19 µs of tail in one tt run) and
 the cmrr bench's operating points, each about 1,700 Newton iterations of gmin
 stepping (design review W5; design notes, Operating points that start from
 zero), are the two largest parts. Every ngspice run has one thread (signoff's
