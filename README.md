@@ -242,6 +242,7 @@ recorded below, as measured in a fresh clone on this machine (8 cores).
 | babc9ce, the same, before landing (148 CPU minutes; figures equal to S8) | 22 min 19 s |
 | 7410e95, the same, run S9 (223 CPU minutes; the chopped mode, drift bench of two periods) | 32 min 56 s |
 | 5731d2c, the same, run S10 (212.5 CPU minutes) | 30 min 47 s |
+| 1e624b0 (docs and pending list after S10), `time HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone (226.4 CPU minutes: 13,404 s user, 178 s system; all four SIGNOFF PASS) | 32 min 35 s |
 
 ## Use
 
