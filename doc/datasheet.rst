@@ -190,7 +190,10 @@ of the benches.
      - as simulated
    * - Load
      - 20 pF per output to VSS
-     - no resistive load on the current outputs
+     - no resistive load on the current outputs; the load capacitance
+       compensates both loops, and the phase-margin rows hold at 20 pF per
+       output; a much lighter load (5 pF per output) takes the common-mode
+       loop's margin below 55°, so each output needs its 20 pF
    * - Differential output
      - up to ±1 V (±0.5 V per side)
      - row headroom_design
@@ -214,7 +217,11 @@ decides one bit, MSB first: the trial code is set at a rising edge, the
 comparator is strobed at the falling edge, and its decision (dec) is registered
 at the next rising edge together with the next trial code. At the ninth rising
 edge the last bit is taken, cal falls and done rises. The code then holds until
-the next reset.
+the next reset. The offset limit of 0.5 mV holds at the temperature and supply
+at which the calibration ran. The held code does not follow a later change, so
+the offset moves with the drift (Offset drift, under Chopped mode below), and a
+calibration at one end of the temperature range does not keep the offset within
+0.5 mV at the other end. Pulse rst_n to calibrate again after a large change.
 
 .. list-table::
    :header-rows: 1

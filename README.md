@@ -3,7 +3,9 @@
 LEPBRIDGE is a calibrated instrumentation amplifier for the bridge-sensor channel
 of an industrial pressure and strain transmitter, on SKY130. It amplifies the
 differential output of a resistive bridge by 20 (26.02 dB) from 10 Hz to 10 kHz,
-and a start-up calibration trims its input offset below 0.5 mV. The analog part
+and a start-up calibration trims its input offset below 0.5 mV at the
+temperature and supply at which it ran (the held code does not follow a later
+change; a pulse on rst_n calibrates again). The analog part
 runs from a 4.5 to 5.5 V supply (VDDA) on the kit's 5 V devices, the
 calibration logic from a 1.62 to 1.98 V supply (DVDD), over -40 to 125 °C.
 
