@@ -62,7 +62,7 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl
 
 # each block's short benches at the crossings that the sign-off corners leave out,
 # kept out of CI; the figures go into the review table
-CROSSINGS := ff_hot_lowv,ff_cold_rhigh,sf_hot,fs_cold
+CROSSINGS := ff_hot_lowv,ff_cold_rhigh,sf_hot,fs_cold,ss_cold_rlow,ff_cold_rlow
 crossings: all
 	signoff sim crossings/lepbridge.toml ac stb noise trim comp cal headroom \
 	  --corner $(CROSSINGS) --out build/crossings

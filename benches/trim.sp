@@ -3,11 +3,12 @@
 .param calon=1 vdiff=0
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=1
 
-* Supplies and bias
+* Supplies and bias: exactly 10 uA into ibias, as the pin is defined. Every trim
+* unit is a fixed share of it, so a shunt from vdda beside the source would add
+* its (vdda - v(ibias))/R to the pin and lift the span with it.
 Vdda vdda 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 Ibias vdda ibias 10u
-Rbias vdda ibias 10Meg
 
 * Bridge at its common mode, with a dc differential for the gain
 Vcm bcm 0 {vdd/2}
