@@ -20,9 +20,13 @@ module lep_cal_tb;
     localparam int CHOP_RUNS = 4;
 
     // Amplifier model
-    // Run S6 of the trim bench gave a span of 17.64 to 23.49 mV at the input
-    // over the 64 codes on its shorter side at the five corners, 0.276 to
-    // 0.367 mV per code, and the steps below reach a little past both ends.
+    // Run T1 of the trim bench (design notes, Trim span short with low poly
+    // resistance at -40 C) gave a span of 17.46 to 25.49 mV at the input over
+    // the 64 codes on its shorter side, at the five corners and seven cold
+    // crossings with low poly resistance, 0.273 to 0.398 mV per code; the
+    // model bench, whose ibias has 10 MOhm from vdda beside it, fitted up to
+    // 0.418 mV at ss_hot on the same circuit. The steps below reach a little
+    // past both ends.
     // Gain and poles are spread around the model's fit, with the first pole
     // down to 90 kHz for slow settling. The cal unit shifts the
     // comparison by half a step, as the DAC's extra unit does. The cubic term
@@ -31,7 +35,7 @@ module lep_cal_tb;
     // is about 12 uV rms at the input, which would make a decision near a
     // threshold depend on the seed rather than on the logic.
     localparam real STEP_LOW_V = 260.0e-6;
-    localparam real STEP_HIGH_V = 400.0e-6;
+    localparam real STEP_HIGH_V = 440.0e-6;
     localparam real GAIN_LOW = 19.5;
     localparam real GAIN_HIGH = 20.1;
     localparam real POLE1_LOW_HZ = 90.0e3;

@@ -139,7 +139,7 @@ Block diagram
      - cascoded mirrors from ibias to every block, vcm divider switched by cal,
        vocm at 0.4 VDDA
    * - lep_dac
-     - 7-bit binary NMOS current trim of 179 nA units, one extra unit on sumn
+     - 7-bit binary NMOS current trim of 200 nA units, one extra unit on sumn
        during calibration
    * - lep_comp
      - preamplifier, latch with a hold latch, thick-oxide inverter on DVDD

@@ -45,7 +45,7 @@ mode and the CI time, which is over its aim in S10 (X5, Y5).
        input, half of the first estimate, so u = N·12.6 nA spans only ±7.2 mV at
        ff_hot.
      - blocks trim_span
-     - u = N·30 nA. lep_dac derives u = 10 µA / 56 = 179 nA from its own 10 µA
+     - u = N·33 nA. lep_dac derives u = 10 µA / 50 = 200 nA from its own 10 µA
        reference. The half-step shift during calibration is one whole unit sunk
        from sumn.
      - The trim bench (codes 0, 64 and 127 with the inputs on vcm) at every
@@ -430,6 +430,12 @@ mode and the CI time, which is over its aim in S10 (X5, Y5).
      - README, CPU time, for S10: the cal bench took 6,041 s over its 50
        runs and the drift bench 340 s over its four; the whole .ci/run
        212.5 CPU minutes, over the 180 aimed at.
+   * - Z1
+     - Low poly resistance at -40 °C was never run; with 10 µA into ibias the
+       trim spanned 15.59 mV.
+     - blocks trim_span
+     - 50 reference units, 200 nA each; the trim bench feeds exactly 10 µA.
+     - Row trim_span_cold_design (crossings); T1 (design notes): 17.46 mV.
 
 Extracted capacitance of the core's signal nets
 -----------------------------------------------

@@ -75,7 +75,9 @@ N 3700 280 3710 280 {lab=vss}
 N 3710 280 3880 280 {lab=vss}
 N 3880 280 4020 280 {lab=vss}
 
-T {reference, 56 units from 10 uA at ib_dac} -700 -800 0 0 0.3 0.3 {}
+T {reference, 50 units from 10 uA at ib_dac: 200 nA a unit,
+so that 64 units keep 16 mV at the input
+with low poly R at -40 C} -700 -800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} -620 -520 0 0 {name=RB[5:1] L=9.5 model=res_high_po_0p69 spiceprefix=X mult=1}
 T {5 x 5k, lifts the cascode gate
 0.25 V above vg_sink} -605 -480 0 0 0.2 0.2 {}
@@ -83,17 +85,17 @@ C {lab_pin.sym} -620 -550 0 0 {name=l1 lab=rb4,rb3,rb2,rb1,ib_dac}
 C {lab_pin.sym} -620 -490 0 0 {name=l2 lab=vg_sink,rb4,rb3,rb2,rb1}
 N -640 -520 -660 -520 {lab=vss}
 C {lab_pin.sym} -660 -520 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -420 -300 0 0 {name=MCR W=56 L=1 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -420 -300 0 0 {name=MCR W=50 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {cascode, 1 um of W per unit
 like every bit} -270 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -420 -150 0 0 {name=MSWR W=14 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -420 -150 0 0 {name=MSWR W=12.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {always-on copy of the bit
 switches, same Ron per unit} -270 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -420 50 0 0 {name=MR[55:0] W=6 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -420 50 0 0 {name=MR[49:0] W=6 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {unit sink 6/20, 120 um2 each
 for 0.3 % current matching} -270 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -400 180 0 0 {name=RR[55:0] L=700 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {0.7 MOhm unit, 0.12 V drop,
+C {sky130_fd_pr/res_high_po_0p35.sym} -400 180 0 0 {name=RR[49:0] L=700 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {0.7 MOhm unit, 0.14 V drop,
 sets the noise floor} -270 165 0 0 0.2 0.2 {}
 N -400 -330 -400 -400 {lab=vg_sink}
 N -400 -400 -500 -400 {lab=vg_sink}

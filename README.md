@@ -45,7 +45,7 @@ continuous one that the specification signs off.
 | lep_core | xschem/lep_core.sch | input and feedback flipped-voltage-follower cells, cascoded tails, RS and RF of 5 kΩ units, RF centre tap |
 | lep_omir | xschem/lep_omir.sch | wide-swing cascoded diode loads, 1:4 output mirrors, CMFB amplifier and pull-ups |
 | lep_bias | xschem/lep_bias.sch | cascoded mirrors from the 10 µA bench current to every block, vcm divider switched by cal, vocm at 0.4 VDDA |
-| lep_dac | xschem/lep_dac.sch | 7-bit binary NMOS current trim DAC of 179 nA units, one extra unit on sumn during calibration |
+| lep_dac | xschem/lep_dac.sch | 7-bit binary NMOS current trim DAC of 200 nA units, one extra unit on sumn during calibration |
 | lep_comp | xschem/lep_comp.sch | preamplifier, latch with a hold latch, thick-oxide inverter on DVDD |
 | lep_ls | xschem/lep_ls.sch | 1.8 V to 5 V level shifter (four instances: cal, strobe, chop_ph, chop_gd) |
 | lep_chop_in | xschem/lep_chop_in.sch | input chopper: four PMOS switches of 100/0.5 µm, each n-well on its pin-side terminal, 154 Ω at 2.0 V, ss, 125 °C and 4.5 V (sizing note in the schematic) |
