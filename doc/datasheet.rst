@@ -11,8 +11,8 @@ logic from a 1.62 to 1.98 V supply, over -40 to 125 °C.
 The table holds every row of the specification and the project's own rows with
 the worst figure over the five corners (tt, ss_cold, ss_hot, ss_hot_rlow and
 ff_hot), both ends of the bridge common-mode range and ten fixed-seed mismatch
-samples where the row has them. Run S10 is `bash .ci/run` in a fresh clone of
-commit 5731d2c, which runs `signoff run` on every configuration in signoff/;
+samples where the row has them. Run S11 is `bash .ci/run` in a fresh clone of
+commit cd20634, which runs `signoff run` on every configuration in signoff/;
 all of them ended SIGNOFF PASS. Every row of the specification is taken with
 chop low, the choppers static in phase A and their on-resistance in the path. "cm" is the shift of the bridge common mode
 from VDDA/2. "lep_core, lep_sf, lep_omir extracted" means that the three drawn
@@ -20,7 +20,7 @@ blocks were simulated from their extractions (capacitance only) and every other
 block from its schematic with estimated wire loads. The comparator bench contains lep_comp, lep_ls and
 lep_bias alone. "no analog corner" marks the logic and flow rows, whose benches
 run once: the logic bench at no analog corner, the flow at the kit's slow and
-fast Liberty corners. In S10 every row is met. signoff/pending holds what is
+fast Liberty corners. In S11 every row is met. signoff/pending holds what is
 not built yet (the layouts of lep_chop_in, lep_chop_out and lep_nov, and the
 model's chopped mode) and the CI time, which is over its aim (README).
 
@@ -249,9 +249,12 @@ calibration at one end of the temperature range does not keep the offset within
 The first edge comes up to one period after the release, so done rises 160 to
 180 µs after it, within the specification's 200 µs. The cal bench releases rst_n
 at 70 µs, half a period from the clock edges, and done rises 170.03 to 170.04 µs
-later at every corner in S10. From mid-scale the trim reaches at least 17.64 mV
-at the input in its shorter direction (ss_hot_rlow in S10), against the specification's
-16 mV.
+later at every corner in S11. From mid-scale the trim reaches at least 19.12 mV
+at the input in its shorter direction over the five corners (ss_hot_rlow in
+S11), against the specification's 16 mV, with exactly 10 µA into ibias. With
+low poly resistance at -40 °C, which the corners leave out, it reaches
+17.46 mV (ss, 4.5 V; run T1 of the design notes, row trim_span_cold_design of the crossings
+configuration). The span scales with the current into ibias.
 
 Chopped mode
 ------------
@@ -277,7 +280,7 @@ from the first swap t1 on. The input is zero over [t1+10, t1+30] µs, a 2 mV
 differential step over [t1+50, t1+70] µs, +50 mV over [t1+90, t1+110] µs and
 -50 mV over [t1+130, t1+150] µs. The tail runs at ngspice's default time-step
 tolerance (design notes). All rows are the project's own, over ten mismatch
-samples at each of the five corners, in run S10:
+samples at each of the five corners, in run S11:
 
 .. list-table:: Chopped mode against continuous mode, ten samples a corner (noise and range_design: one run a corner; cm -0.25 V for range_design)
    :header-rows: 1
@@ -296,69 +299,69 @@ samples at each of the five corners, in run S10:
      - error at ±50 mV, choppers running (%)
      - range_design, choppers static (%)
    * - tt
-     - 25.934 to 26.005
+     - 25.935 to 26.005
      - 25.958 to 26.028
-     - 0.024
-     - 0.051
-     - 0.174
-     - 6.94
-     - 2.00 to 2.26
-     - 6.13
+     - 0.023
+     - 0.081
+     - 0.167
+     - 6.67
+     - 2.00
+     - 6.37
      - 20.9
      - 28.4
-     - 0.024
+     - 0.019
      - 0.005
    * - ss_cold
-     - 25.938 to 26.009
+     - 25.939 to 26.009
      - 25.963 to 26.035
      - 0.026
-     - 0.101
-     - 0.190
-     - 7.55
-     - 1.99 to 2.03
-     - 5.92
-     - 18.4
+     - 0.057
+     - 0.145
+     - 5.73
+     - 1.99 to 2.02
+     - 5.94
+     - 18.3
      - 25.4
-     - 0.083
-     - 0.090
+     - 0.094
+     - 0.097
    * - ss_hot
-     - 25.902 to 25.973
-     - 25.930 to 26.001
+     - 25.902 to 25.974
+     - 25.931 to 26.002
      - 0.029
-     - 0.068
-     - 0.190
-     - 7.53
-     - 1.99 to 2.23
-     - 6.01
+     - 0.072
+     - 0.215
+     - 8.57
+     - 1.98 to 2.16
+     - 6.22
      - 25.8
      - 35.4
-     - 0.033
-     - 0.022
+     - 0.030
+     - 0.027
    * - ss_hot_rlow
      - 25.908 to 25.976
      - 25.931 to 25.998
      - 0.024
-     - 0.082
-     - 0.159
-     - 6.37
-     - 2.00 to 2.48
-     - 6.01
+     - 0.071
+     - 0.139
+     - 5.57
+     - 2.00 to 2.71
+     - 6.33
      - 24.7
      - 32.8
-     - 0.136
-     - 0.019
+     - 0.124
+     - 0.022
    * - ff_hot
      - 25.915 to 25.983
      - 25.936 to 26.005
      - 0.022
-     - 0.045
-     - 0.158
-     - 6.34
-     - 2.00 to 2.40
+     - 0.084
+     - 0.168
+     - 6.74
+     - 2.00 to 5.51
      - 7.16
      - 24.5
      - 32.6
-     - 0.113
+     - 0.109
      - 0.046
 
 Limits (the project's own): chop_gain 25.6 to 26.4 dB, chop_gain_match 0.1 dB,
@@ -367,26 +370,28 @@ chop_offset 20 µV, chop_ripple 10 mV, chop_input_current 50 nA, chopped noise
 printed, not a row.
 
 The chopped offset is the mean of the output over a whole period divided by
-20; the offset left by calibration (up to 0.190 mV in continuous mode) is
+20; the offset left by calibration (up to 0.215 mV in continuous mode) is
 moved to 50 kHz, where it is the ripple: a square wave of twice the residual at
-the output, peak to peak, 1.99 to 2.48 times the continuous residual of the same run.
-At ±50 mV the chopped output is within 0.136% of the chopped small-signal
-gain times the input (printed, not a row), against 0.090% with the choppers
-static (range_design).
+the output, peak to peak, 1.98 to 2.71 times the continuous residual of the
+same run. Where the residual is smallest (2 µV, ff_hot, sample 5) the other
+terms of the ripple show: 0.17 mV, 5.5 times the residual. At ±50 mV the
+chopped output is within 0.124% of the chopped small-signal gain times the
+input (printed, not a row), against 0.097% with the choppers static
+(range_design).
 
 .. figure:: chop_ripple.png
    :width: 100%
 
    The chopped output at zero input after chop rises at 1260 µs, typ bench at
-   tt, run S10: a square wave at 50 kHz of twice the calibrated residual, which
+   tt, run S11: a square wave at 50 kHz of twice the calibrated residual, which
    holds for the 2 µs guard after each swap.
 
 Offset drift. The drift bench finds the trim code at 27 °C by the same search as
 the cmrr bench, holds it, and takes the offset at -40, 27 and 125 °C: by
 operating points in continuous mode, and as the mean over one whole chop period
-with the phases running. At tt over four samples in run S10 the continuous
-offset moves by 0.64 to 1.62 µV/°C (printed, no row) and the chopped one by
-0.00002 to 0.0005 µV/°C (row chop_drift_design, at most 0.1 µV/°C).
+with the phases running. At tt over four samples in run S11 the continuous
+offset moves by 0.60 to 1.60 µV/°C (printed, no row) and the chopped one by
+0.00006 to 0.0002 µV/°C (row chop_drift_design, at most 0.1 µV/°C).
 
 Noise. ngspice has no periodic noise analysis, so the chopped-mode noise is an
 estimate from .noise of the circuit held in phase A, as the plan gives it: the
@@ -396,7 +401,7 @@ the gain at 1 kHz. Below f this replaces the 1/f noise by the density near f and
 its odd multiples. The noise bench prints the estimate at 10 Hz and 1 kHz
 (chop_vn_10_nv, chop_vn_1k_nv), and the phase-A input density at 50 kHz beside
 it (chop_floor_50k_nv). The estimate is 25.8 nV/√Hz at
-worst (ss_hot) in run S10, against 40 nV/√Hz at 10 Hz (row
+worst (ss_hot) in run S11, against 40 nV/√Hz at 10 Hz (row
 chop_noise_design); in continuous mode the density at 1 kHz is 35.4 nV/√Hz at ss_hot. The
 estimate lies below the density at 50 kHz because the harmonics from n = 3 on
 see the closed-loop roll-off above 100 kHz.
@@ -422,8 +427,8 @@ source followers ahead of the V-to-I cells. We changed four things.
   supply, so every analog block runs on g5v0d10v5 devices. The PMOS followers
   lift the bridge common mode by one VGS, which leaves room for the cascoded
   tails of the NMOS cells below them. Every signal-path device keeps
-  at least 50 mV of VDS - VDSAT at rest and at ±0.5 V per output side (65.7 mV
-  worst, ss_cold, in S10).
+  at least 50 mV of VDS - VDSAT at rest and at ±0.5 V per output side (60.5 mV
+  worst, ss_hot, in S11).
 * gm boosting of the followers. The plain differential pairs of the original
   become flipped voltage followers, whose local loop divides their 1/gm so that
   the 2/gm term stays far below RS. The NMOS followers sit in isolated p-wells
@@ -431,18 +436,18 @@ source followers ahead of the V-to-I cells. We changed four things.
   with the common mode.
 * A bridge band of 10 Hz to 10 kHz in place of 0.1 to 200 Hz. The closed-loop
   bandwidth (-3 dB from the gain at 1 kHz, ac bench) is 106.8 kHz (ss_hot) to
-  145.3 kHz (ss_hot_rlow) over the corners and both common-mode ends in S10, so the
+  145.3 kHz (ss_hot_rlow) over the corners and both common-mode ends in S11, so the
   gain holds to
   10 kHz. RS and RF are 10 kΩ and 200 kΩ of 5 kΩ units, which keeps their
   thermal noise inside the 40 nV/√Hz budget at 1 kHz.
-* An offset trim. SKY130 mismatch leaves millivolts at the input (up to 3.4 mV
-  over the samples of S10), so a 7-bit current DAC at the summing nodes and a
+* An offset trim. SKY130 mismatch leaves millivolts at the input (up to 3.95 mV
+  over the samples of S11), so a 7-bit current DAC at the summing nodes and a
   comparator on the outputs trim it at start-up.
 
 Curves
 ------
 
-The curves are drawn by doc/curves.py from the bench files of S10: the ac bench
+The curves are drawn by doc/curves.py from the bench files of S11: the ac bench
 at the five corners and both common-mode ends, the noise bench at tt and ss_hot,
 the typ bench at tt, and the trim codes and DC sweeps of the model bench at the
 five corners.
@@ -451,15 +456,15 @@ five corners.
    :width: 100%
 
    Closed-loop gain through 2.5 kΩ arms into 20 pF at the five corners, run
-   S10. The right panel shows the band with the limits of 25.6 and 26.4 dB.
+   S11. The right panel shows the band with the limits of 25.6 and 26.4 dB.
 
 .. figure:: noise_density.png
    :width: 100%
 
    Input-referred noise density from .noise at tt and at ss_hot, the corner
-   with the most noise at 1 kHz, run S10. The bench stops at 1 kHz.
+   with the most noise at 1 kHz, run S11. The bench stops at 1 kHz.
 
-In S10 the largest noise groups at ss_hot are the follower current sources,
+In S11 the largest noise groups at ss_hot are the follower current sources,
 shunts and feedback tails (19.0 nV/√Hz), the input followers (18.5), RS (16.3)
 and the PMOS followers (10.6), out of 35.4 nV/√Hz in all; the input chopper's
 switches and lep_sf's series switches together give 4.1 nV/√Hz.
@@ -468,7 +473,7 @@ switches and lep_sf's series switches together give 4.1 nV/√Hz.
    :width: 100%
 
    Power-up and calibration of the whole circuit with lep_cal in d_cosim, run
-   S10, typ bench, tt. The supplies ramp in 10 µs and rst_n rises at 70 µs.
+   S11, typ bench, tt. The supplies ramp in 10 µs and rst_n rises at 70 µs.
 
 The three blocks of the signal path are drawn by hand, each by a short Magic
 script in layout/, and every bench simulates their extractions. lep_core is two
@@ -481,7 +486,7 @@ PMOS followers in four n-wells ABBA, each tied to its own follower's source,
 under their matched current sources. lep_omir interdigitates each side's diode
 load and quarter mirror in one row under its cascodes. Each has zero DRC errors
 in Magic and KLayout and matches its schematic (signoff/lep_core.toml,
-lep_sf.toml and lep_omir.toml in S10, SIGNOFF PASS).
+lep_sf.toml and lep_omir.toml in S11, SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -491,7 +496,7 @@ lep_sf.toml and lep_omir.toml in S10, SIGNOFF PASS).
      - Area (µm²)
      - Extracted devices
      - Extracted capacitance (pF)
-     - Own row in S10
+     - Own row in S11
    * - lep_core
      - 756.8 × 274.4
      - 207,666
@@ -618,7 +623,7 @@ transient of lep_afe at 1 kHz and 10 kHz (5 mV peak at the input).
        fixed SEED
 
 While cal is high the model takes zero in place of the bridge difference, as
-the followers do on vcm. The fitted figures of S10 at each corner, with the
+the followers do on vcm. The fitted figures of S11 at each corner, with the
 choppers static in phase A:
 
 .. list-table::
@@ -635,41 +640,41 @@ choppers static in phase A:
      - SNDR (dB)
    * - tt
      - 25.983
-     - 181.9, 259.6
+     - 181.2, 260.9
      - 0.0150
-     - -310.7
-     - 0.019
+     - -348.0
+     - 0.020
      - 0.0039
      - 82.2
    * - ss_cold
-     - 25.988
-     - 138.9, 339.7
-     - 0.0143
-     - -340.2
-     - 0.397
-     - 0.0038
-     - 71.8
+     - 25.986
+     - 138.4, 342.5
+     - 0.0141
+     - -381.0
+     - 0.430
+     - 0.0037
+     - 71.1
    * - ss_hot
-     - 25.962
+     - 25.961
      - 174.4
      - 0.0287
-     - -372.9
-     - 0.103
+     - -417.7
+     - 0.124
      - 0.0073
-     - 78.8
+     - 78.2
    * - ss_hot_rlow
-     - 25.963
+     - 25.962
      - 214.3
      - 0.0009
-     - -280.0
-     - 0.086
+     - -313.6
+     - 0.096
      - 0.0003
-     - 79.7
+     - 79.4
    * - ff_hot
      - 25.963
      - 215.7
      - 0.0012
-     - -284.9
+     - -319.0
      - -0.192
      - 0.0002
      - 76.4
@@ -681,19 +686,20 @@ at most 0.1 dB) is the larger difference between the model and the
 transistor transient at 1 kHz and 10 kHz. The SNDR (row model_sndr, a stretch
 row, at least 70 dB) is that of the model at 2 Vpp differential output and
 1 kHz over 100 periods, with noise in the band from 10 Hz to 10 kHz; at ss_cold
-its third harmonic from the cubic term (-72 dBc) leaves 1.8 dB of margin.
+its third harmonic from the cubic term (about -71.4 dBc by the fitted cubic at
+50 mV of input amplitude) leaves 1.1 dB of margin.
 
 .. figure:: offset_code.png
    :width: 100%
 
    Input offset of lep_afe against the trim code with cal high, from the .op
-   points of the model bench at the five corners, run S10.
+   points of the model bench at the five corners, run S11.
 
 .. figure:: dc_transfer.png
    :width: 100%
 
    DC transfer of lep_afe from the model bench's sweep, and its deviation from
-   the best straight line, at the five corners, run S10.
+   the best straight line, at the five corners, run S11.
 
 A circuit fault moves a model figure. With the planted fault
 dac_reference_double (the DAC's reference drawn at twice its units, so each
@@ -702,7 +708,7 @@ trim unit carries half its current) run F1 ran the model bench at tt
 b39eb8e with the fault's patch): the fitted trim step fell from -310.7 µV to
 -155.8 µV and the offset shift of the cal unit from 155.4 µV to 83.9 µV, while
 the gain error stayed at 0.0007 dB, since the model is refitted to the faulty
-circuit. In CI the fault fails trim_span (8.90 mV at ss_hot_rlow in S10).
+circuit. In CI the fault fails trim_span (9.67 mV at ss_hot_rlow in S11).
 
 Calibration logic
 -----------------
@@ -715,8 +721,9 @@ The logic bench (benches/logic.py with benches/logic_tb.sv) runs lep_cal
 around the model and a comparator latch in Icarus, once on the RTL and once on
 the netlist that Yosys maps to sky130_fd_sc_hd (54 cells), simulated with the
 kit's cell models. It has 72 channels: the offset at both ends of the trim
-range with the smallest and largest step (260 and 400 µV, a little wider than
-the 276 to 367 µV per code of the trim bench), rst_n released at chosen and at
+range with the smallest and largest step (260 and 440 µV, a little wider than
+the 273 to 398 µV per code of the trim bench in run T1 and the 418 µV that the
+model bench fitted at ss_hot), rst_n released at chosen and at
 random phases of the clock, and random offsets, gains and poles from a fixed
 seed, with the comparator offset of 0.834 mV of the comp bench. Each channel
 checks the edge times of cal, strobe and done (done at most 200 µs after the
@@ -729,18 +736,18 @@ chop is high from the start, and chop_clk at 500 kHz with a phase of its own
 against clk. The bench checks that chop_ph and chop_gd stay low before done,
 that chop_ph swaps every five chop_clk periods after done with chop_gd high
 for the one period after each swap, and that phase A (chop_ph and chop_gd low)
-comes within one chop period of chop falling and holds after it. In S10 the
+comes within one chop period of chop falling and holds after it. In S11 the
 two runs passed 7,554 (RTL) and 7,547 (gates, 72 cells) checks, 15,101 in all,
 with no failure and no unknown output (rows logic_bench and logic_reset); the
-largest residual used 0.977 of its bound. The planted fault lsb_trial_skipped,
-which stops the search one bit early, gives 54 failures in S10.
+largest residual used 0.974 of its bound. The planted fault lsb_trial_skipped,
+which stops the search one bit early, gives 54 failures in S11.
 
 `make sta` and the flow bench take lep_cal through the kit's stock OpenROAD
 flow (OpenROAD-flow-scripts on sky130hd, flow/lep_cal) on a 70 × 70 µm die and
 time it at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V)
 Liberty corners with a 5% derate, with the decision arriving 2 µs after the
 falling clock edge and rst_n timed at a quarter period; chop_clk is a clock of
-its own at 500 kHz. In S10 the worst setup slack is 197.789 ns (slow; 199.244 ns
+its own at 500 kHz. In S11 the worst setup slack is 197.789 ns (slow; 199.244 ns
 fast) and the worst hold slack 0.2025 ns (fast; 0.6717 ns slow), with no
 routing, DRC or antenna violation (rows flow_setup, flow_hold and
 flow_violations).

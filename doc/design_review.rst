@@ -27,7 +27,8 @@ reviewed by arithmetic (X1 to X5), and the chopped mode again against its
 first measurements (Y1 to Y5). S10 is `bash .ci/run` in a fresh clone of commit
 5731d2c with the chopped mode built: the three choppers and lep_nov from their
 schematics, the chopped rows in the cal bench's tail, and lep_core, lep_sf and
-lep_omir extracted. Every case below has its run in place. signoff/pending
+lep_omir extracted; S11 is the same on commit cd20634, with the trim DAC's
+reference at 50 units (Z1). Every case below has its run in place. signoff/pending
 holds the layouts of lep_chop_in, lep_chop_out and lep_nov, the model's chopped
 mode and the CI time, which is over its aim in S10 (X5, Y5).
 

@@ -75,8 +75,8 @@ show them. Every bench simulates their extractions (capacitance only).
 
 ## Results
 
-Every figure below comes from run **S10**: `bash .ci/run` in a fresh clone of
-commit 5731d2c beside ../shared, with an empty HOME and CI=true, which ran
+Every figure below comes from run **S11**: `bash .ci/run` in a fresh clone of
+commit cd20634 beside ../shared, with an empty HOME and CI=true, which ran
 `signoff run` on each of the four configurations. In signoff/lepbridge.toml the
 three drawn blocks (lep_core, lep_sf and lep_omir) are their extractions
 (capacitance only) and every other block, the choppers and lep_nov among them,
@@ -92,12 +92,12 @@ on-resistance in the signal path.
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | gain_low, closed-loop gain 10 Hz to 10 kHz | ≥ 25.6 dB | 25.921 dB | ss_hot, cm -0.25 V | drawn blocks extracted |
-| gain_high | ≤ 26.4 dB | 25.988 dB | ss_cold, cm -0.25 V | drawn blocks extracted |
-| offset_trimmed, after calibration | ≤ 0.5 mV | 0.190 mV | ss_hot, sample 9 | drawn blocks extracted |
-| offset_untrimmed (reported only) | | 3.97 mV largest | ss_hot, sample 3 | drawn blocks extracted |
+| gain_high | ≤ 26.4 dB | 25.989 dB | ss_cold, cm -0.25 V | drawn blocks extracted |
+| offset_trimmed, after calibration | ≤ 0.5 mV | 0.215 mV | ss_hot, sample 7 | drawn blocks extracted |
+| offset_untrimmed (reported only) | | 3.95 mV largest | ss_hot, sample 3 | drawn blocks extracted |
 | cal_time | ≤ 200 µs | 170.04 µs | ss_cold | drawn blocks extracted |
-| startup | ≤ 40 µs | 1.49 µs | ss_cold | drawn blocks extracted |
-| function, step gain after calibration | 25.6 to 26.4 dB | 25.930 to 26.035 dB | ss_hot (lowest), ss_cold (highest) | drawn blocks extracted |
+| startup | ≤ 40 µs | 1.51 µs | ss_cold | drawn blocks extracted |
+| function, step gain after calibration | 25.6 to 26.4 dB | 25.931 to 26.035 dB | ss_hot (lowest), ss_cold (highest) | drawn blocks extracted |
 | cmrr at 50 Hz after calibration | ≥ 80 dB | 94.6 dB | ss_cold, cm +0.25 V | drawn blocks extracted |
 | noise_1k | ≤ 40 nV/√Hz | 35.4 nV/√Hz | ss_hot | drawn blocks extracted, .noise |
 | noise_integrated, 0.1 Hz to 1 kHz (stretch) | ≤ 2 µVrms | 1.66 µVrms | ss_hot | drawn blocks extracted, .noise estimate |
@@ -107,19 +107,19 @@ on-resistance in the signal path.
 | supply_current | ≤ 1.2 mA | 0.61 mA | tt | drawn blocks extracted |
 | typical_run, 1 kHz gain | 25.6 to 26.4 dB | 25.98 dB | tt | drawn blocks extracted |
 | comparator_offset | ≤ 5 mV | 0.834 mV | ss_hot_rlow | schematic |
-| trim_span | ≥ 16 mV | 17.64 mV | ss_hot_rlow | drawn blocks extracted |
+| trim_span | ≥ 16 mV | 19.12 mV | ss_hot_rlow | drawn blocks extracted |
 | model_gain, model against a transistor transient at 1 and 10 kHz | ≤ 0.1 dB | 0.0073 dB | ss_hot | model fitted to the extracted blocks |
-| model_sndr, 2 Vpp at 1 kHz (stretch) | ≥ 70 dB | 71.8 dB | ss_cold | model fitted to the extracted blocks |
+| model_sndr, 2 Vpp at 1 kHz (stretch) | ≥ 70 dB | 71.1 dB | ss_cold | model fitted to the extracted blocks |
 | logic_bench, failures of the logic bench | 0 | 0 of 15,101 checks | no analog corner | RTL and gate level |
 | logic_reset, unknown outputs | 0 | 0 | no analog corner | RTL and gate level |
 | flow_setup, 5% derate | ≥ 0 ns | 197.79 ns | slow Liberty corner | OpenROAD |
 | flow_hold, 5% derate | ≥ 0 ns | 0.2025 ns | fast Liberty corner | OpenROAD |
 | flow_violations | 0 | 0 | | OpenROAD |
 | comparator_offset_design (the project's own bound) | ≤ 2 mV | 0.834 mV | ss_hot_rlow | schematic |
-| headroom_design, least VDS - VDSAT (the project's own bound) | ≥ 50 mV | 65.7 mV | ss_cold (CMFB tail) | drawn blocks extracted |
+| headroom_design, least VDS - VDSAT (the project's own bound) | ≥ 50 mV | 60.5 mV | ss_hot, cm +0.25 V (lep_omir) | drawn blocks extracted |
 | loop_gain_design, differential loop gain (the project's own bound) | ≥ 43 dB | 58.5 dB | ss_hot | drawn blocks extracted |
-| dec_excursion_design, dec beyond vss or dvdd (the project's own bound) | ≤ 100 mV | 39.1 mV | ff_hot, sample 4 | drawn blocks extracted |
-| range_design, error at ±50 mV against the small-signal gain, choppers static (the project's own bound) | ≤ 1% | 0.090% | ss_cold, cm -0.25 V | drawn blocks extracted |
+| dec_excursion_design, dec beyond vss or dvdd (the project's own bound) | ≤ 100 mV | 39.0 mV | ff_hot, sample 8 | drawn blocks extracted |
+| range_design, error at ±50 mV against the small-signal gain, choppers static (the project's own bound) | ≤ 1% | 0.097% | ss_cold, cm -0.25 V | drawn blocks extracted |
 
 The chopped mode's rows are the project's own; the cal bench takes them in its
 tail, after its continuous-mode figures and on lep_cal's own trim, at every
@@ -127,13 +127,13 @@ corner and mismatch sample (doc/datasheet.rst, Chopped mode):
 
 | Row | Limit | Worst figure | Where | Continuous mode in the same runs |
 |---|---|---|---|---|
-| chop_gain_design, 2 mV step over whole chop periods | 25.6 to 26.4 dB | 25.902 to 26.009 dB | ss_hot (lowest), ss_cold (highest) | 25.930 to 26.035 dB (function) |
+| chop_gain_design, 2 mV step over whole chop periods | 25.6 to 26.4 dB | 25.902 to 26.009 dB | ss_hot (lowest), ss_cold (highest) | 25.931 to 26.035 dB (function) |
 | chop_gain_match_design, against the continuous gain of the same run | ≤ 0.1 dB | 0.029 dB | ss_hot, sample 2 | |
-| chop_offset_design, mean output over a whole period / 20 | ≤ 20 µV | 0.101 µV | ss_cold, sample 7 | 190 µV (offset_trimmed) |
-| chop_ripple_design, peak to peak at zero input | ≤ 10 mV | 7.55 mV | ss_cold, sample 4 | 1.99 to 2.48 times the continuous residual at the output |
-| chop_input_current_design, mean into each input pin at ±50 mV | ≤ 50 nA | 7.16 nA | ff_hot, sample 5 | |
+| chop_offset_design, mean output over a whole period / 20 | ≤ 20 µV | 0.084 µV | ff_hot, sample 7 | 215 µV (offset_trimmed) |
+| chop_ripple_design, peak to peak at zero input | ≤ 10 mV | 8.57 mV | ss_hot, sample 7 | 1.98 to 2.71 times the continuous residual at the output (5.5 times at a residual of 2 µV) |
+| chop_input_current_design, mean into each input pin at ±50 mV | ≤ 50 nA | 7.16 nA | ff_hot, sample 3 | |
 | chop_noise_design, density at 10 Hz estimated from .noise in phase A | ≤ 40 nV/√Hz | 25.8 nV/√Hz | ss_hot | 35.4 nV/√Hz at 1 kHz (noise_1k) |
-| chop_drift_design, drift of the chopped offset, tt, four samples | ≤ 0.1 µV/°C | 0.0005 µV/°C | tt, sample 3 | 0.64 to 1.62 µV/°C (printed, no row) |
+| chop_drift_design, drift of the chopped offset, tt, four samples | ≤ 0.1 µV/°C | 0.0002 µV/°C | tt, sample 3 | 0.60 to 1.60 µV/°C (printed, no row) |
 
 "Drawn blocks extracted" means that lep_core, lep_sf and lep_omir are their
 extractions and the other blocks are schematics; signoff's own table calls such
@@ -141,16 +141,16 @@ a mixed run "on the schematic", because not every block is drawn. The
 comparator bench simulates lep_comp, lep_ls and lep_bias alone. The noise bench
 prints each budget group beside the total. doc/datasheet.rst gives the model's
 fitted figures at every corner, the logic bench's cases, the flow's corners
-and the chopped mode; doc/summary_table.rst is the table of S10 as
+and the chopped mode; doc/summary_table.rst is the table of S11 as
 doc/summary_table.py writes it from the run's report.
 
 Each drawn block has a configuration of its own that signs it off alone: zero
 DRC errors in Magic and KLayout, an LVS match, extraction and one row on the
-block. All three ended SIGNOFF PASS in S10. lep_core's compensation capacitors
+block. All three ended SIGNOFF PASS in S11. lep_core's compensation capacitors
 CCP and CCN were halved for the chopped mode (design notes, Copies slower than a
 swap), which took its extracted capacitance from 23.68 pF (S8) to 22.49 pF.
 
-| Configuration | Row | Figure in S10 (tt, ss_hot, ff_cold) | Area | Extracted C | Extracted devices |
+| Configuration | Row | Figure in S11 (tt, ss_hot, ff_cold) | Area | Extracted C | Extracted devices |
 |---|---|---|---|---|---|
 | signoff/lep_core.toml | core_gain, input over feedback transconductance, 25.6 to 26.4 dB; core_area ≤ 250,000 µm² | 26.017, 26.007, 26.018 dB; 207,666 µm² | 756.8 × 274.4 µm | 22.49 pF | 368 |
 | signoff/lep_sf.toml | sf_gain, follower pair from inp/inn to sfp/sfn, -0.06 to 0 dB | -0.031, -0.039, -0.029 dB | 176 × 153 µm | 3.48 pF | 143 |
@@ -163,18 +163,28 @@ circuit of commit 67477ca) and again as run X2 on the circuit of S8, with all
 three drawn blocks extracted: every row was met in both, the closest in X2
 being noise at 34.0 nV/√Hz (sf_hot) and the trim span at 17.78 mV (ff at
 4.5 V). The figures are in doc/design_review.rst, case N4. They were not run
-again on the circuit of S10 (the halved CCP and CCN, and the choppers).
+again on the circuits of S10 (the halved CCP and CCN, and the choppers) and
+S11 (the trim DAC below). The trim DAC was then found short at -40 °C with low poly resistance, a
+crossing none of those runs took: crossings/lepbridge.toml now also holds ss
+at 4.5 V and ff at 5.5 V, both at -40 °C with low resistance, and the row
+trim_span_cold_design (at least 16 mV) there. Run T1 (`signoff sim` of the trim
+bench on the circuit of S11, doc/design_notes.rst) met it with 17.46 mV
+(ss_cold_rlow). Run X3 (`signoff sim crossings/lepbridge.toml` with the seven
+benches of `make crossings` at these two crossings, on the circuit of S11, cal
+and comp over ten samples) met every row there: offset after calibration
+0.171 mV, step gain 25.959 to 26.032 dB, chopped ripple 6.82 mV, headroom
+120.0 mV, pm_local 63.3°, trim span 17.46 mV.
 
 Five planted faults are caught in CI, each a patch in tests/faults that
 signoff applies to a copy: a CMFB degeneration string wired in parallel in
 lep_omir, drawn so in its schematic and its layout (fails pm_common_mode,
-38.6° at ss_cold in S10), the DAC's reference drawn at twice its units (fails
-trim_span, 8.90 mV at ss_hot_rlow in S10, and halves the model's fitted trim
+38.6° at ss_cold in S11), the DAC's reference drawn at twice its units (fails
+trim_span, 9.67 mV at ss_hot_rlow in S11, and halves the model's fitted trim
 step, run F1 in doc/datasheet.rst), a search that skips its last trial in
-lep_cal (fails logic_bench, 54 failures in S10), the input followers drawn
+lep_cal (fails logic_bench, 54 failures in S11), the input followers drawn
 without their isolated wells (fails LVS, signoff/lep_core.toml), and
 lep_chop_out with each switch's n-well on one of its terminals (fails
-range_design, 5.7 to 33.9% at the five corners in S10, against 0.005 to 0.090%
+range_design, 5.7 to 34.0% at the five corners in S11, against 0.005 to 0.097%
 for the design).
 
 signoff/pending holds what is not built or not met yet, and CI prints it:
@@ -228,8 +238,16 @@ run, scaled from the time points of 19 µs of tail in one tt run) and
 the cmrr bench's operating points, each about 1,700 Newton iterations of gmin
 stepping (design review W5; design notes, Operating points that start from
 zero), are the two largest parts. Every ngspice run has one thread (signoff's
-start-up file sets num_threads=1). The CI wall time of each landing is
-recorded below, as measured in a fresh clone on this machine (8 cores).
+start-up file sets num_threads=1).
+
+S11 ran on a slower machine (8 cores of a 2.0 GHz Xeon), on which every bench
+took 1.8 to 3.6 times its S10 time: the comparator bench and the flow, which
+hold no lep_dac, 1.8 times, the cal bench 15,435 s and the cmrr bench
+10,854 s. The trim DAC's change in S11 does not account for it: on that
+machine `signoff sim` of the cal and cmrr benches at tt with two samples took
+1,682 s of run time on commit c401a15 (56 reference units) and 1,684 s on
+commit cd20634 (50 units), run side by side. The CI wall time of each landing
+is recorded below, as measured in a fresh clone (8 cores).
 
 | Landing | .ci/run wall time |
 |---|---|
@@ -245,6 +263,7 @@ recorded below, as measured in a fresh clone on this machine (8 cores).
 | 7410e95, the same, run S9 (223 CPU minutes; the chopped mode, drift bench of two periods) | 32 min 56 s |
 | 5731d2c, the same, run S10 (212.5 CPU minutes) | 30 min 47 s |
 | 1e624b0 (docs and pending list after S10), `time HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone (226.4 CPU minutes: 13,404 s user, 178 s system; all four SIGNOFF PASS) | 32 min 35 s |
+| cd20634, the same, run S11 (601.8 CPU minutes: 35,832 s user, 277 s system; the trim DAC at 50 reference units; a slower machine, above) | 87 min 36 s |
 
 ## Use
 
@@ -265,7 +284,7 @@ configuration in signoff/. Other targets:
 | `make logic` | the logic bench: lep_cal around the model on its RTL and on its synthesised netlist |
 | `make sta` | lep_cal through the stock OpenROAD flow on sky130hd at the slow and fast corners, printing its slacks and violations |
 | `make layout` | the three drawn blocks in Magic, then their DRC, LVS and extraction |
-| `make crossings` | each block's short benches at the four crossings that the sign-off corners leave out (crossings/lepbridge.toml, never run by CI) |
+| `make crossings` | each block's short benches at the six crossings that the sign-off corners leave out, with row trim_span_cold_design at the two cold ones with low poly resistance (crossings/lepbridge.toml, never run by CI) |
 | `make pictures RUN_NAME=S7` | schematic and layout pictures, then the curves and the datasheet's summary table from the whole run in build/signoff/lepbridge (needs rsvg-convert from Debian's librsvg2-bin and matplotlib from PyPI) |
 | `make netlists`, `make rtl` | the schematic netlists, the d_cosim build of lep_cal |
 
